@@ -131,6 +131,7 @@ repeat 10
 end
 
 let offset_mv = 1e3 * ($low + $high) / 2
-print offset_mv
+let systematic_mv = abs(offset_mv)
+print offset_mv systematic_mv
 .endc
 .end

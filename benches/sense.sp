@@ -13,7 +13,7 @@
 .param t_rise    = 1.15n
 .param t_fall    = 2.45n
 .param t_restore = 2.7n
-.param t_end     = 4.0n
+.param t_end     = 4.8n
 .param edge      = 50p
 
 * ----------------------------------------------------------------------------
@@ -158,7 +158,8 @@ let vsense_ratio = min(vs_a, vs_b) / supply
 let restore_ratio = min(win_a, win_b) / supply
 let energy_fj    = 1e15 * max(e_a, e_b)
 let dvbl_mv      = 1e3 * min(dvbl_a, dvbl_b)
-print delay_ps vsense_ratio restore_ratio energy_fj dvbl_mv
+let delay_skew_pct = 100 * abs(delay_a - delay_b) / min(delay_a, delay_b)
+print delay_ps vsense_ratio restore_ratio energy_fj dvbl_mv delay_skew_pct
 print delay_a delay_b vs_a vs_b e_a e_b
 .endc
 .end

@@ -48,11 +48,11 @@ class CheckError(Exception):
 
 @dataclass
 class Ring:
-    width_um:    float
-    height_um:   float
+    width_um:     float
+    height_um:    float
     min_width_um: float
     enclosed_um2: float
-    nets:        list = field(default_factory=list)
+    nets:         list = field(default_factory=list)
 
 
 @dataclass
@@ -60,7 +60,7 @@ class Report:
     cell:     str
     failures: list = field(default_factory=list)
     ring:     Ring = None
-    nwells:   int = 0
+    nwells:   int  = 0
 
     @property
     def passed(self):

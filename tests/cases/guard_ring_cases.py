@@ -262,6 +262,13 @@ def two_wells(path, untied_first):
     return block(path, second_well=False, second_well_first=untied_first)
 
 
+def ring_only(path):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    draw_ring(library.new_cell("latch_sa"), DEFAULTS)
+    library.write_gds(str(path))
+    return path
+
+
 def no_diffusion(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("latch_sa")

@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------------
+# spice.py    Batch ngspice runs in run folders of their own
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RUN_LIMIT_S = 600
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|no such vector")
+FAILED_MEASURE = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+set numdgt=10
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
+    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        raise SimulationError(f"no model library at {library}")
+    return library
+
+
+def header(process, vdd, temp, params=None, seed=None):
+    """Model section, temperature and parameters; a seed selects one mismatch sample."""
+    if process not in PROCESSES:
+        raise SimulationError(f"unknown process corner {process!r}")
+    section = process + ("_mm" if seed is not None else "")
+    lines = [f".lib {kit_library()} {section}",
+             f".option seed={seed if seed is not None else 1}",
+             f".temp {temp}",
+             f".param vdd={vdd}"]
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def failed_measures(text):
+    return {(match[1] or match[2]).lower() for match in map(FAILED_MEASURE.match, text.splitlines()) if match}
+
+
+def run(deck, folder, name="run", may_fail=()):
+    """Run one deck in folder; returns the log text, or raises naming the deck and its log.
+
+    A failed measure raises too, unless its name is in may_fail.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path.write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT_S, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice did not finish") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
+    errors += [f"measure {name} failed" for name in sorted(failed_measures(text) - {name.lower() for name in may_fail})]
+    if done.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {reason}; see {log}")
+    return text
+
+
+def values(text):
+    """{name: last value} of the lines 'name = number'; a measure that failed is left out."""
+    failed = failed_measures(text)
+    found = {}
+    for match in filter(None, map(VALUE.match, text.splitlines())):
+        found[match[1].lower()] = float(match[2])
+    return {name: value for name, value in found.items() if name not in failed}
+
+
+def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None, seed=None):
+    """A bench deck with the kit header first, the cells included and the corner's parameters last."""
+    bench = Path(bench).resolve()
+    body = bench.read_text()
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{bench.parent / match[2]}", body)
+    overrides = {"vdd": vdd, **(params or {})}
+    tail = "\n".join(f".param {name}={value}" for name, value in overrides.items())
+    return (f"* {Path(bench).stem} at {process} {vdd} V {temp} C\n"
+            f"{header(process, vdd, temp, params, seed)}"
+            f".include {Path(cells).resolve()}\n{body}\n{tail}\n.end\n")
