@@ -1,9 +1,5 @@
 * history.sp    latch_sa read of opposite data after a minimum precharge
 
-* ----------------------------------------------------------------------------
-* Defaults for a run by hand; signoff passes each corner's values
-* ----------------------------------------------------------------------------
-.param vdd=1.8 dvbl=0.1 cload=5e-15 cbl=50e-15
 .include stimulus.sp
 
 * ----------------------------------------------------------------------------

@@ -1,9 +1,5 @@
 * leak.sp    latch_sa idle leakage in its two static states
 
-* ----------------------------------------------------------------------------
-* Defaults for a run by hand; signoff passes each corner's values
-* ----------------------------------------------------------------------------
-.param vdd=1.8 dvbl=0.1 cload=5e-15 cbl=50e-15
 
 * ----------------------------------------------------------------------------
 * Idle: SAE low, both bitlines at VDD
