@@ -50,7 +50,7 @@ The table below gives each finding, the fix that was taken and the test or run t
      - A sizing at 16 to 17 mV true sigma passes a few fixed samples by chance.
      - high
      - The search judges offset from LUT sigmas, and a 30-sample run with other seeds must read at most 11.7 mV before a sizing is committed.
-     - Not built yet: pending rows lacsa:search and lacsa:monte_carlo. The hand sizing read 9.5 mV at tt with seeds 1001 to 1030 on the schematic.
+     - The search and the 500-sample target are not built yet (pending rows lacsa:search and lacsa:monte_carlo). For the hand sizing, 30 samples with seeds other than signoff's (``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30``) read 7.7 mV to 8.9 mV over the 21 corners on the extracted netlist.
    * - R7
      - Constant-data aging mixes the polarities, so row 6 or 6c misjudges a correct design.
      - high
@@ -59,8 +59,8 @@ The table below gives each finding, the fix that was taken and the test or run t
    * - R8
      - Output PMOS at L 0.15 um leaks 206 nA at ff and 125 C.
      - high
-     - Every PMOS that is off across VDD has L of at least 0.2 um.
-     - Row 5 after extraction (leak bench).
+     - Every PMOS that is off across VDD has L of at least 0.2 um, except the pass pair at 0.18 um. The pass pair was shortened after extraction because its on-resistance sets how far S lags the bitline, and that lag raised the offset sigma. Its off current at 0.18 um was measured instead of assumed.
+     - Row 5 after extraction (leak bench): 13.1 nA at ff_hv_hot.
    * - R9
      - A dummy at the end of the pass-pair row is a real device between a signal and a rail.
      - low
@@ -111,3 +111,29 @@ The cases below were each run in the shortest simulation that shows them, on the
      - Outputs both return low after SAE falls, so a model that holds the last decision is wrong.
      - Not built yet.
      - The rule (outputs complementary only while SAE is high after sensing, both low after SAE falls, a whole cycle checked against ngspice) is in pending row lacsa:views.
+
+4 Cases found after extraction
+==============================
+
+The cases below appeared when the hand sizing was first simulated on its extracted netlist. Each was found by a run and is covered by a row of the signoff configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 30 31
+
+   * - No
+     - Case
+     - Result
+     - Fix and cover
+   * - E1
+     - While SAE is low, S follows the ramping bitline through the pass device with a lag of its on-resistance times the node capacitance, so the latch sees only part of the 100 mV when SAE rises and the pull-down pair's mismatch weighs more.
+     - Held. A 10 mV shift of Mdown's threshold moved the offset by 13 mV on the schematic and by 15.6 mV after extraction, and the offset sigma rose from 10.3 mV to 17.7 mV with the same seeds.
+     - A stronger, shorter pass pair (1.5 um by 0.18 um) and a weaker pull-up pair (0.6 um). Row 2.
+   * - E2
+     - The latch turns a small capacitance or resistance difference between S and SB into systematic offset, about 1 mV for 24 aF to a rail.
+     - Held. A compact floorplan with the S and SB crossings at different heights gave 9.9 mV with mismatch off, so the mirrored floorplan was kept.
+     - Own row systematic_offset at every corner.
+   * - E3
+     - Extraction of capacitance alone hides the resistance of the poly and li gate straps.
+     - Held. Sensing delay rose by 8 % to 11 % with wire resistance extracted.
+     - The cell is signed off with resistance and capacitance extracted. Row 1.

@@ -64,10 +64,12 @@ LI_LICON_ENCLOSURE      = 0.08    # li.5
 LI_MIN_AREA             = 0.0561  # li.6
 MCON_SIZE               = 0.17    # ct.1
 MCON_SPACE              = 0.19    # ct.2
+MET1_WIDTH              = 0.14    # m1.1
 MET1_SPACE              = 0.14    # m1.2
 MET1_MCON_ENCLOSURE     = 0.03    # m1.4
 MET1_MCON_END           = 0.06    # m1.5
 VIA_SIZE                = 0.15    # via.1a
+MET2_WIDTH              = 0.14    # m2.1
 MET1_VIA_END            = 0.085   # via.5a
 MET2_VIA_ENCLOSURE      = 0.055   # m2.4
 MET2_VIA_END            = 0.085   # m2.5
@@ -687,6 +689,14 @@ def join_gates(canvas, lower_row, upper_row, lower_gate, upper_gate, clear):
     return x0, x1
 
 
+def gate_contact_x(lower_gate, upper_gate):
+    """Centre of the contact pad beside the inner edge of a cross-coupled gate column."""
+    x0, x1 = joint_span(lower_gate, upper_gate)
+    if lower_gate.centre < 0:
+        return x1 - POLY_PAD / 2
+    return x0 + POLY_PAD / 2
+
+
 def draw_latch(canvas, found):
     down, up = found.rows["down"], found.rows["up"]
     upper_y, lower_y = found.marks["cross"]
@@ -695,10 +705,8 @@ def draw_latch(canvas, found):
     # gate columns and their contacts, two on each side for symmetry
     points = []
     for lower_gate, upper_gate in zip(down.gates(), up.gates()):
-        x0, x1 = join_gates(canvas, down, up, lower_gate, upper_gate, found.marks["cross_clear"])
-        inner = x1 if lower_gate.centre < 0 else x0
-        outward = -1 if lower_gate.centre < 0 else 1
-        x = inner + outward * POLY_PAD / 2
+        join_gates(canvas, down, up, lower_gate, upper_gate, found.marks["cross_clear"])
+        x = gate_contact_x(lower_gate, upper_gate)
         canvas.box("poly", x - POLY_PAD / 2, lower_y - POLY_PAD / 2, x + POLY_PAD / 2, upper_y + POLY_PAD / 2)
         canvas.box("li", x - LI_PAD_WIDTH / 2, lower_y - LICON_SIZE / 2 - LI_PAD_MARGIN,
                    x + LI_PAD_WIDTH / 2, upper_y + LICON_SIZE / 2 + LI_PAD_MARGIN)
@@ -707,14 +715,16 @@ def draw_latch(canvas, found):
             points.append((x, y))
     npc_over(canvas, points)
 
-    # SB gate (left) crosses to the SB column on the upper track, S gate on the lower
+    # SB gate (left) crosses to the SB column on the upper track, S gate on the lower.
+    # Both tracks are drawn at minimum width on their facing edges, away from TOP and
+    # BOT, and only the landing pads keep the full mcon enclosure.
     left = min(points)[0]
     right = max(points)[0]
     half = MET1_TRACK / 2
     mcon_pad(canvas, left, upper_y, MET1_PAD, MET1_TRACK)
-    canvas.box("met1", left - MET1_PAD / 2, upper_y - half, x_column + MET1_PAD / 2, upper_y + half)
+    canvas.box("met1", left - MET1_PAD / 2, upper_y - half, x_column + MET1_PAD / 2, upper_y - half + MET1_WIDTH)
     mcon_pad(canvas, right, lower_y, MET1_PAD, MET1_TRACK)
-    canvas.box("met1", -x_column - MET1_PAD / 2, lower_y - half, right + MET1_PAD / 2, lower_y + half)
+    canvas.box("met1", -x_column - MET1_PAD / 2, lower_y + half - MET1_WIDTH, right + MET1_PAD / 2, lower_y + half)
 
     middle = up.contacts("TOP")[0]
     y = strip_centre(up, middle)
@@ -767,7 +777,17 @@ def draw_pass(canvas, found):
     # SAE down to the tail contact on met2
     tail = found.marks["sae"]
     reach = VIA_SIZE / 2 + MET2_VIA_END
-    canvas.box("met2", -MET2_TRACK / 2, tail - reach, MET2_TRACK / 2, y + reach)
+    canvas.box("met2", -MET2_WIDTH / 2, tail, MET2_WIDTH / 2, y)
+    for end in (tail, y):
+        canvas.box("met2", -MET2_TRACK / 2, end - reach, MET2_TRACK / 2, end + reach)
+
+    # S crosses on the lower track, nearer BOT, and SB on the upper one, nearer TOP,
+    # which leaves over 1 mV of systematic offset in the extracted netlist. A met2 tab
+    # from the strap to the S landing pad adds S to SAE coupling and cancels it.
+    down = found.rows["down"]
+    lower_y = found.marks["cross"][1]
+    landing = gate_contact_x(down.gates()[1], up.gates()[1])
+    canvas.box("met2", 0.0, lower_y - MET1_TRACK / 2, landing, lower_y + MET1_TRACK / 2)
 
     # TOP from the head device down through the break to the latch row
     head = top.strips[id(top.contacts("TOP")[0])][1]
