@@ -109,3 +109,104 @@ The devices are sized by hand calculation, trimmed by schematic and extracted ru
      - 0.15
 
 Mtop and Mbottom are drawn as two fingers each.
+
+5 Layout
+========
+
+The layout is drawn by the project's gdstk generator from the kit's layers and rules, with no kit cell. The latch is a pair mirrored about the vertical axis, with the S side on the left. Each matched pair shares one diffusion row, every row has a dummy gate at each end, and a P+ ring tied to VSS surrounds the block. The rows are placed as below, from bottom to top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1
+     - Mbottom, two fingers, rail-shorted dummies
+   * - 2
+     - Mdown and MdownBar, sharing BOT
+   * - 3
+     - Mup and MupBar, sharing TOP, over the cross-coupling gap
+   * - 4
+     - Mpass and MpassBar, with a diffusion break and dummy poly over field at the signal ends
+   * - 5
+     - Mtop, two fingers, rail-shorted dummies, then the N+ tie strip
+   * - 6
+     - MoutbP and MoutP
+   * - 7
+     - MoutbN and MoutN
+
+The latch is sensitive to any difference between S and SB. On the extracted netlist at tt, 6 aF of extra coupling from one node to SAE, or 17 aF to the tail node BOT, moved the offset by about 1 mV. A met2 tab over the S landing pad balances the coupling that the crossing of S and SB leaves unequal.
+
+The block measures 3.22 um by 13.21 um (42.54 um^2). Both stretch rows (40 um^2 and a width of 2.4 um) are missed, because the ring and its spacing take about 0.9 um of the width.
+
+6 Characteristics
+=================
+
+The figures below were measured by ``signoff run signoff/latch_sa.toml`` on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - 1
+     - Sensing delay
+     - <= 300 ps
+     - 270.9 ps
+     - ss_lv_hot
+   * - 2
+     - Offset sigma, 30 samples
+     - <= 15 mV
+     - 9.47 mV
+     - ss_lv_cold
+   * - 3
+     - Sensing voltage at fresh delay + 100 ps
+     - >= 0.7 VDD
+     - 0.907 VDD
+     - sf_lv_cold
+   * - 4
+     - Energy per sense at 1.98 V
+     - <= 150 fJ
+     - 145.9 fJ
+     - fs_hv_hot
+   * - 5
+     - Idle leakage at ff and 125 C
+     - <= 50 nA
+     - 13.1 nA
+     - ff_hv_hot
+
+The project's own rows of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Corner
+   * - Offset with mismatch off
+     - <= 2 mV
+     - 0.49 mV
+     - tt_lv_hot
+   * - Delay difference of the two polarities
+     - <= 2 %
+     - 0.23 %
+     - ff_hv_hot
+   * - Bitline differential left after 2.0 ns of precharge
+     - <= 2 mV
+     - 0.09 mV
+     - sf_lv_cold
+   * - Winning node at fresh delay + 100 ps
+     - >= 0.9 VDD
+     - 0.743 VDD, missed
+     - sf_hv_hot
+
+With 30 other mismatch samples (``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30``) the offset sigma read 7.7 mV to 8.9 mV over the 21 corners.
+
+7 Not characterised
+===================
+
+The aged sensing delay of row 6 and its conditions (rows 6a to 6c) are not measured, because the aging model and the aged bench are not built yet. The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback and a 500-sample offset run are not characterised yet.

@@ -130,10 +130,14 @@ The cases below appeared when the hand sizing was first simulated on its extract
      - Held. A 10 mV shift of Mdown's threshold moved the offset by 13 mV on the schematic and by 15.6 mV after extraction, and the offset sigma rose from 10.3 mV to 17.7 mV with the same seeds.
      - A stronger, shorter pass pair (1.5 um by 0.18 um) and a weaker pull-up pair (0.6 um). Row 2.
    * - E2
-     - The latch turns a small capacitance or resistance difference between S and SB into systematic offset, about 1 mV for 24 aF to a rail.
+     - The latch turns a small capacitance difference between S and SB into systematic offset, about 1 mV for 6 aF to SAE or 17 aF to BOT.
      - Held. A compact floorplan with the S and SB crossings at different heights gave 9.9 mV with mismatch off, so the mirrored floorplan was kept.
-     - Own row systematic_offset at every corner.
+     - Mirrored floorplan, minimum-width crossing tracks and a met2 tab that balances the remaining coupling. Own row systematic_offset at every corner (0.49 mV at worst).
    * - E3
      - Extraction of capacitance alone hides the resistance of the poly and li gate straps.
      - Held. Sensing delay rose by 8 % to 11 % with wire resistance extracted.
      - The cell is signed off with resistance and capacitance extracted. Row 1.
+   * - E4
+     - Magic's extraction here is nominal, so no run covers wiring at its extreme against the transistor corners.
+     - Held for row 4. With the extracted wiring at +15 % capacitance and +20 % resistance, a run outside signoff read 150.6 fJ at fs_hv_hot.
+     - Not fixed. Pending row lacsa:crossings.
