@@ -46,6 +46,9 @@ let stop    = 2.25e-9
 set stop    = "$&stop"
 set half    = "$&half"
 
+* The differential is set by altering the cell current, never by alterparam
+* and reset, so the sample's mismatch draw stays the same at every step.
+
 * volts of differential per ampere of cell current at SAE 50 %
 let amp_nominal = dvbl * cbl / 200e-12
 alter vamp_bl dc = $&amp_nominal
