@@ -1,6 +1,5 @@
 * leak.sp    latch_sa idle leakage in its two static states
 
-
 * ----------------------------------------------------------------------------
 * Idle: SAE low, both bitlines at VDD
 * ----------------------------------------------------------------------------

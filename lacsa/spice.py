@@ -74,7 +74,8 @@ def run(deck, folder, name="run", may_fail=()):
     text = done.stdout + done.stderr
     log.write_text(text)
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]
-    errors += [f"measure {name} failed" for name in sorted(failed_measures(text) - {name.lower() for name in may_fail})]
+    allowed = {measure.lower() for measure in may_fail}
+    errors += [f"measure {measure} failed" for measure in sorted(failed_measures(text) - allowed)]
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {reason}; see {log}")
@@ -98,6 +99,6 @@ def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None, seed=N
     body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{bench.parent / match[2]}", body)
     overrides = {"vdd": vdd, **(params or {})}
     tail = "\n".join(f".param {name}={value}" for name, value in overrides.items())
-    return (f"* {Path(bench).stem} at {process} {vdd} V {temp} C\n"
-            f"{header(process, vdd, temp, params, seed)}"
+    return (f"* {bench.stem} at {process} {vdd} V {temp} C\n"
+            f"{header(process, vdd, temp, seed=seed)}"
             f".include {Path(cells).resolve()}\n{body}\n{tail}\n.end\n")

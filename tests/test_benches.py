@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from lacsa import netlist, spice
+from lacsa import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
