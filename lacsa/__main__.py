@@ -6,25 +6,62 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist
+from . import layout, netlist, sizing
+
+SIZING_DEFAULT  = "sizing/CELL.json"
+NETLIST_DEFAULT = "build/netlist/CELL.spice"
+LAYOUT_DEFAULT  = "build/gds/CELL.gds"
+
+
+class OutputError(OSError):
+    pass
+
+
+def path_for(pattern, value, cell):
+    return Path(value if value is not None else pattern.replace("CELL", cell))
+
+
+def folders_to_make(output):
+    """Missing folders above output, outermost last; refuses a path that can't be a file."""
+    if output.is_dir():
+        raise OutputError(f"{output} is a folder, not a file")
+    missing, parent = [], output.parent
+    while not parent.exists() and not parent.is_symlink():
+        missing.append(parent)
+        parent = parent.parent
+    if not parent.is_dir():
+        raise OutputError(f"{parent} is not a folder, so {output} can't be written")
+    return missing
+
+
+def write(output, writer):
+    """Makes the folders of output and writes it, or leaves nothing behind."""
+    missing = folders_to_make(output)
+    try:
+        for folder in reversed(missing):
+            folder.mkdir()
+        writer(output)
+    except (OSError, RuntimeError) as error:
+        output.unlink(missing_ok=True)
+        for folder in missing:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        raise OutputError(f"{output} can't be written ({error})") from None
 
 
 def command_netlist(arguments):
-    sizing = netlist.load_sizing(arguments.sizing)
-    text = netlist.render(sizing, sizing_path=arguments.sizing, cell=arguments.cell)
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(text)
+    source = path_for(SIZING_DEFAULT, arguments.sizing, arguments.cell)
+    output = path_for(NETLIST_DEFAULT, arguments.output, arguments.cell)
+    text = netlist.render(sizing.load(source, arguments.cell), arguments.cell, sizing_path=source)
+    write(output, lambda path: path.write_text(text))
     print(f"wrote {output}")
 
 
 def command_layout(arguments):
-    from . import layout
-
-    sizing = netlist.load_sizing(arguments.sizing)
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write_gds(sizing, output, cell=arguments.cell)
+    source = path_for(SIZING_DEFAULT, arguments.sizing, arguments.cell)
+    output = path_for(LAYOUT_DEFAULT, arguments.output, arguments.cell)
+    library = layout.build(sizing.load(source, arguments.cell), cell=arguments.cell)
+    write(output, lambda path: library.write_gds(str(path)))
     print(f"wrote {output}")
 
 
@@ -32,22 +69,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lacsa")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    render = commands.add_parser("netlist", help="render the schematic from a sizing file")
-    render.add_argument("--sizing", default="sizing/latch_sa.json")
-    render.add_argument("--cell", default="latch_sa")
-    render.add_argument("--output", default="cells/latch_sa.spice")
+    render = commands.add_parser("netlist", help="render the schematic of a sizing")
+    render.add_argument("--cell", default="latch_sa", help="block to render (default: %(default)s)")
+    render.add_argument("--sizing", help=f"sizing file (default: {SIZING_DEFAULT})")
+    render.add_argument("--output", help=f"schematic to write (default: {NETLIST_DEFAULT}); "
+                                         "the committed one in cells/ is written by make cells")
     render.set_defaults(run=command_netlist)
 
     draw = commands.add_parser("layout", help="draw the layout of a sizing")
-    draw.add_argument("--sizing", default="sizing/latch_sa.json")
-    draw.add_argument("--cell", default="latch_sa")
-    draw.add_argument("--output", default="build/gds/latch_sa.gds")
+    draw.add_argument("--cell", default="latch_sa", help="block to draw (default: %(default)s)")
+    draw.add_argument("--sizing", help=f"sizing file (default: {SIZING_DEFAULT})")
+    draw.add_argument("--output", help=f"GDS to write (default: {LAYOUT_DEFAULT})")
     draw.set_defaults(run=command_layout)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except netlist.SizingError as error:
+    except (sizing.SizingError, layout.LayoutError, OutputError) as error:
         print(f"lacsa: {error}", file=sys.stderr)
         return 1
     return 0

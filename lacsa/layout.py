@@ -9,6 +9,9 @@ from pathlib import Path
 
 import gdstk
 
+from . import sizing as sizings
+from .tech import GRID, MIN_GATE_WIDTH, on_grid
+
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
@@ -35,8 +38,6 @@ PIN_PURPOSE   = 16
 # Design rules (um), sky130 periphery
 # ----------------------------------------------------------------------------
 
-GRID                    = 0.005
-MIN_GATE_WIDTH          = 0.42    # difftap.2
 DIFF_SPACE              = 0.27    # difftap.3
 NWELL_PDIFF_ENCLOSURE   = 0.18    # difftap.8
 NWELL_NDIFF_SPACE       = 0.34    # difftap.9
@@ -98,11 +99,6 @@ LI_PAD_WIDTH     = LICON_SIZE + 2 * LI_LICON_ENCLOSURE
 # Diffusion contacts sit 0.06 inside the diffusion and their li reaches 0.08
 # past the licon, so the li strip stands 0.02 out of the diffusion.
 LI_PROTRUSION    = LI_LICON_ENCLOSURE - LICON_DIFF_ENCLOSURE
-
-# Matched pairs share one diffusion row, so each pair needs one width.
-PAIRS = (("Mpass", "MpassBar"), ("Mup", "MupBar"), ("Mdown", "MdownBar"),
-         ("MoutbP", "MoutP"), ("MoutbN", "MoutN"))
-
 
 class LayoutError(ValueError):
     pass
@@ -324,14 +320,15 @@ class Plan:
 
 
 def devices_of(sizing):
-    devices = sizing["devices"]
-    for first, second in PAIRS:
+    """Devices of a checked latch_sa sizing. Matched pairs share one diffusion row, so each needs one width."""
+    devices = sizings.check(sizing, "latch_sa")["devices"]
+    for first, second in sizings.topology("latch_sa").pairs:
         if not math.isclose(devices[first]["w"], devices[second]["w"], abs_tol=1e-9):
             raise LayoutError(f"{first} and {second} share one diffusion row and need one width "
                               f"(now {devices[first]['w']} and {devices[second]['w']} um)")
     for name in ("Mtop", "Mbottom"):
         finger = devices[name]["w"] / 2
-        if finger < MIN_GATE_WIDTH - 1e-9 or abs(finger / GRID - round(finger / GRID)) > 1e-6:
+        if finger < MIN_GATE_WIDTH - 1e-9 or not on_grid(finger):
             raise LayoutError(f"{name} is drawn as two fingers of w/2, so its w must be at least "
                               f"{2 * MIN_GATE_WIDTH:g} um and a multiple of {2 * GRID:g} um")
     return devices
@@ -926,6 +923,8 @@ def draw(found):
 
 def build(sizing, cell="latch_sa"):
     """The block as a gdstk library, lower left corner at the origin."""
+    if cell != "latch_sa":
+        raise LayoutError(f"the generator has no floorplan for {cell}")
     found = plan(sizing)
     canvas = draw(found)
     dx, dy = found.outer, -found.bottom

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from lacsa import layout, netlist  # noqa: E402
+from lacsa import layout, sizing as sizings  # noqa: E402
 
 NETS = ("BL", "BLB", "SAE", "SAEB", "OUT", "OUTB", "VDD", "VSS", "S", "SB", "TOP", "BOT")
 DEVICE_LAYERS = ("diff", "poly", "licon")
@@ -22,7 +22,7 @@ METALS = {layout.LAYERS["met1"][0], layout.LAYERS["met2"][0]}
 
 @pytest.fixture(scope="module")
 def sizing():
-    return netlist.load_sizing(ROOT / "sizing" / "latch_sa.json")
+    return sizings.load(ROOT / "sizing" / "latch_sa.json", "latch_sa")
 
 
 @pytest.fixture(scope="module")
@@ -121,15 +121,60 @@ def test_longer_gates_widen_the_block(sizing):
     assert layout.floorplan(longer)[0] > layout.floorplan(sizing)[0]
 
 
-def test_unmatched_pair_is_refused(sizing):
+@pytest.mark.parametrize("step", [0.005, 0.1])
+@pytest.mark.parametrize("first, second", [("Mup", "MupBar"), ("MupBar", "Mup")])
+def test_unmatched_pair_is_refused(sizing, first, second, step):
     odd = copy.deepcopy(sizing)
-    odd["devices"]["MupBar"]["w"] = round(odd["devices"]["Mup"]["w"] + 0.1, 3)
-    with pytest.raises(layout.LayoutError, match="Mup and MupBar"):
+    odd["devices"][second]["w"] = round(odd["devices"][first]["w"] + step, 3)
+    with pytest.raises(layout.LayoutError, match="Mup and MupBar share one diffusion row"):
         layout.floorplan(odd)
 
 
-def test_narrow_head_device_is_refused(sizing):
-    narrow = copy.deepcopy(sizing)
-    narrow["devices"]["Mtop"]["w"] = 0.6
-    with pytest.raises(layout.LayoutError, match="Mtop"):
-        layout.floorplan(narrow)
+def with_device(sizing, name, **changes):
+    changed = copy.deepcopy(sizing)
+    changed["devices"][name].update(changes)
+    return changed
+
+
+@pytest.mark.parametrize("name", ["Mtop", "Mbottom"])
+def test_two_finger_device_at_its_minimum_is_drawn(sizing, name, tmp_path):
+    least = with_device(sizing, name, w=0.84)
+    width, height = layout.floorplan(least)
+    assert width > 0 and height > 0
+    path = tmp_path / "least.gds"
+    layout.write_gds(least, path)
+    (cell,) = gdstk.read_gds(str(path)).top_level()
+    fingers = sorted(round(y1 - y0, 3) for (_, y0), (_, y1) in (p.bounding_box() for p in polygons(cell, "diff")))
+    assert fingers.count(0.42) >= 1
+
+
+@pytest.mark.parametrize("name", ["Mtop", "Mbottom"])
+@pytest.mark.parametrize("width", [0.83, 0.835, 0.6])
+def test_two_finger_device_under_its_minimum_is_refused(sizing, name, width):
+    with pytest.raises(layout.LayoutError, match=f"{name} is drawn as two fingers"):
+        layout.floorplan(with_device(sizing, name, w=width))
+
+
+@pytest.mark.parametrize("name", ["Mtop", "Mbottom"])
+def test_two_finger_device_off_the_finger_grid_is_refused(sizing, name):
+    with pytest.raises(layout.LayoutError, match="multiple of 0.01 um"):
+        layout.floorplan(with_device(sizing, name, w=0.845))
+
+
+def test_width_off_the_grid_is_refused(sizing):
+    odd = with_device(sizing, "Mdown", w=2.502)
+    odd["devices"]["MdownBar"]["w"] = 2.502
+    with pytest.raises(sizings.SizingError, match="off the 5 nm grid"):
+        layout.floorplan(odd)
+
+
+def test_width_past_the_range_is_refused(sizing):
+    wide = with_device(sizing, "Mdown", w=5.005)
+    wide["devices"]["MdownBar"]["w"] = 5.005
+    with pytest.raises(sizings.SizingError, match="above the tool's range"):
+        layout.floorplan(wide)
+
+
+def test_unknown_cell_is_refused(sizing):
+    with pytest.raises(layout.LayoutError, match="no floorplan for nokit_sa"):
+        layout.build(sizing, cell="nokit_sa")

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_netlist.py    Sizing file checks and schematic rendering
+# test_netlist.py    Schematic rendering from a sizing
 # ----------------------------------------------------------------------------
 
 import json
@@ -8,70 +8,76 @@ from pathlib import Path
 
 import pytest
 
-from lacsa import netlist, spice
+from lacsa import netlist, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "latch_sa.json"
 
 
-def sizing_with(tmp_path, name, **changes):
-    sizing = json.loads(SIZING.read_text())
-    sizing["devices"][name].update(changes)
-    path = tmp_path / "sizing.json"
-    path.write_text(json.dumps(sizing))
-    return path
+def committed():
+    return json.loads(SIZING.read_text())
+
+
+def device_line(text, name):
+    (line,) = re.findall(rf"(?m)^X{name} .*$", text)
+    return line
 
 
 def test_committed_schematic_is_rendered_from_the_sizing():
-    text = netlist.render(netlist.load_sizing(SIZING))
+    text = netlist.render(sizing.load(SIZING, "latch_sa"))
     assert text == (ROOT / "cells" / "latch_sa.spice").read_text()
 
 
-def test_every_role_is_a_device_with_its_sizes():
-    sizing = netlist.load_sizing(SIZING)
-    text = netlist.render(sizing)
-    for name, device in sizing["devices"].items():
-        line = re.search(rf"(?m)^X{name} .*$", text)[0]
-        assert f"sky130_fd_pr__{device['type']}" in line
-        assert f"w={device['w']:.2f} l={device['l']:.2f}" in line
+def test_template_holds_every_device_of_the_topology_once():
+    text = netlist.render(committed())
+    rendered = re.findall(r"(?m)^X(\w+) ", text)
+    assert sorted(rendered) == sorted(sizing.topology("latch_sa").devices)
     assert not re.search(r"(?im)^x.*\bm\s*=", text)
 
 
-@pytest.mark.parametrize("field, value", [("w", 0.42), ("l", 0.15)])
-def test_kit_minimum_passes(tmp_path, field, value):
-    netlist.load_sizing(sizing_with(tmp_path, "MoutN", **{field: value}))
+def test_every_device_carries_its_type_and_sizes():
+    data = committed()
+    text = netlist.render(data)
+    for name, device in data["devices"].items():
+        line = device_line(text, name)
+        assert f"sky130_fd_pr__{device['type']}" in line
+        assert line.endswith(f" w={device['w']:.3f} l={device['l']:.3f}")
 
 
-@pytest.mark.parametrize("field, value", [("w", 0.415), ("l", 0.145)])
-def test_just_under_kit_minimum_fails(tmp_path, field, value):
-    with pytest.raises(netlist.SizingError, match="under the kit"):
-        netlist.load_sizing(sizing_with(tmp_path, "MoutN", **{field: value}))
+def test_sizes_render_exactly_on_the_grid():
+    data = committed()
+    data["devices"]["Mbottom"].update(w=0.425, l=0.155)
+    data["devices"]["Mtop"].update(l=0.175)
+    data["devices"]["Mdown"].update(l=0.255)
+    text = netlist.render(data)
+    assert device_line(text, "Mbottom") == "XMbottom BOT SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.425 l=0.155"
+    assert device_line(text, "Mtop").endswith(" w=1.000 l=0.175")
+    assert device_line(text, "Mdown").endswith(" w=2.500 l=0.255")
 
 
-def test_off_grid_fails(tmp_path):
-    with pytest.raises(netlist.SizingError, match="grid"):
-        netlist.load_sizing(sizing_with(tmp_path, "Mdown", w=2.502))
+@pytest.mark.parametrize("field, value, text", [("w", 0.42, "w=0.420 l=0.150"), ("l", 0.15, "w=0.420 l=0.150"),
+                                                ("w", 5.0, "w=5.000 l=0.150"), ("l", 1.0, "w=0.420 l=1.000")])
+def test_range_ends_render(field, value, text):
+    data = committed()
+    data["devices"]["MoutN"][field] = value
+    assert device_line(netlist.render(data), "MoutN").endswith(f" {text}")
 
 
-def test_wrong_device_type_fails(tmp_path):
-    with pytest.raises(netlist.SizingError, match="type"):
-        netlist.load_sizing(sizing_with(tmp_path, "Mdown", type="nfet_g5v0d10v5"))
+def test_render_refuses_a_sizing_it_cannot_check():
+    data = committed()
+    del data["devices"]["Mtop"]
+    with pytest.raises(sizing.SizingError, match="has no sizes for Mtop"):
+        netlist.render(data)
 
 
-def test_missing_and_garbled_sizing_fail(tmp_path):
-    with pytest.raises(netlist.SizingError):
-        netlist.load_sizing(tmp_path / "absent.json")
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"devices": {"Mdown": ')
-    with pytest.raises(netlist.SizingError):
-        netlist.load_sizing(garbled)
-
-
-def test_missing_role_fails_the_render(tmp_path):
-    sizing = json.loads(SIZING.read_text())
-    del sizing["devices"]["Mtop"]
-    with pytest.raises(Exception, match="Mtop"):
-        netlist.render(sizing)
+def test_method_stays_on_its_comment_line():
+    data = committed()
+    data["method"] = "hand sizing"
+    text = netlist.render(data)
+    assert "* Sizing: hand sizing\n" in text
+    data["method"] = "hand sizing\n.include /dev/null"
+    with pytest.raises(sizing.SizingError, match="one line"):
+        netlist.render(data)
 
 
 def test_unknown_process_fails():
