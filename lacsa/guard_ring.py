@@ -107,6 +107,10 @@ def um(layout, value):
     return value * layout.dbu
 
 
+def listed(names):
+    return ", ".join(sorted(names))
+
+
 def place(layout, polygon):
     box = polygon.bbox()
     return (f"({um(layout, box.left):.3f}, {um(layout, box.bottom):.3f})"
@@ -276,8 +280,16 @@ def check(path, cell="latch_sa"):
             names = nets.names_at(ring_region, "ptap")
             report.ring.nets = sorted(names)
             if GROUND not in names:
-                report.failures.append(
-                    f"P+ guard ring does not reach {GROUND} (its net: {', '.join(sorted(names))})")
+                report.failures.append(f"P+ guard ring does not reach {GROUND} (its net: {listed(names)})")
+            elif names != {GROUND}:
+                report.failures.append(f"P+ guard ring is not on {GROUND} alone (its net: {listed(names)})")
+
+    # PMOS diffusion in n-well
+    # Diffusion under nsdm too is left out, so an N diffusion that butts the
+    # ring's psdm frame is not taken for PMOS.
+    for polygon in ((diff & psdm) - nsdm - nwell).merged().each():
+        report.failures.append(
+            f"PMOS diffusion (diff under psdm) outside every n-well at {place(layout, polygon)}")
 
     # n-well ties to VDD
     for well in nwell.each():
@@ -293,8 +305,9 @@ def check(path, cell="latch_sa"):
             continue
         names = nets.names_at(contacted, "ntap")
         if POWER not in names:
-            report.failures.append(
-                f"N+ tie of the n-well at {where} does not reach {POWER} (its net: {', '.join(sorted(names))})")
+            report.failures.append(f"N+ tie of the n-well at {where} does not reach {POWER} (its net: {listed(names)})")
+        elif names != {POWER}:
+            report.failures.append(f"N+ tie of the n-well at {where} is not on {POWER} alone (its net: {listed(names)})")
 
     return report
 
@@ -326,7 +339,7 @@ def main(argv=None):
     try:
         report = check(arguments.gds, arguments.cell)
     except CheckError as error:
-        print(f"guard ring: cannot check: {error}")
+        print(f"guard ring: cannot check: {error}", file=sys.stderr)
         return 2
 
     if report.passed:
@@ -335,7 +348,7 @@ def main(argv=None):
         return 0
 
     for failure in report.failures:
-        print(f"guard ring: fail: {failure}")
+        print(f"guard ring: fail: {failure}", file=sys.stderr)
     print("\n".join(summary(report)))
     print(f"guard ring: {len(report.failures)} failure(s)")
     return 1

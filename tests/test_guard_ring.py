@@ -22,13 +22,14 @@ RING_LINE = re.compile(r"^\s+ring\s+([\d.]+) x ([\d.]+) um, width ([\d.]+) um, e
 
 def run(argv, capsys):
     code = guard_ring.main([str(item) for item in argv])
-    return code, capsys.readouterr().out.splitlines()
+    captured = capsys.readouterr()
+    return code, captured.out.splitlines(), captured.err.splitlines()
 
 
 def command(*argv):
     return subprocess.run(
         [sys.executable, "-m", "lacsa.guard_ring", *map(str, argv)],
-        cwd=ROOT, capture_output=True, text=True, timeout=120,
+        cwd=ROOT, capture_output=True, text=True,
     )
 
 
@@ -38,10 +39,11 @@ def command(*argv):
 
 @pytest.mark.parametrize("builder", [cases.good, cases.good_hierarchical])
 def test_good_block_passes(tmp_path, capsys, builder):
-    code, lines = run([builder(tmp_path / "block.gds")], capsys)
+    code, lines, errors = run([builder(tmp_path / "block.gds")], capsys)
     assert code == 0
     assert lines[0] == "guard ring: pass"
     assert not [line for line in lines if "fail" in line]
+    assert errors == []
     assert "  ring net VSS" in lines
 
 
@@ -75,22 +77,34 @@ BAD_CASES = {
     "diffusion_outside":   "diffusion outside the P+ guard ring at (13.000, 2.000)-(14.000, 3.000)",
     "diffusion_past_ring": "diffusion outside the P+ guard ring at (-0.005, 3.000)-(0.000, 3.500)",
     "ring_only":           "P+ guard ring encloses no diffusion",
+    "ring_on_vdd":         "P+ guard ring is not on VSS alone (its net: VDD, VSS)",
+    "tie_on_vss":          f"N+ tie of the n-well at {MAIN_WELL_AT} is not on VDD alone (its net: VDD, VSS)",
+    "nwell_removed":       "PMOS diffusion (diff under psdm) outside every n-well at (5.000, 6.000)-(8.000, 7.000)",
 }
 
 
 @pytest.mark.parametrize("name", sorted(BAD_CASES))
 def test_bad_case_fails_with_its_own_message(tmp_path, capsys, name):
     path = getattr(cases, name)(tmp_path / f"{name}.gds")
-    code, lines = run([path], capsys)
+    code, lines, errors = run([path], capsys)
     assert code == 1
     assert "guard ring: pass" not in lines
-    assert [line for line in lines if line.startswith("guard ring: fail: ")] == [
+    assert not [line for line in lines if "fail:" in line]
+    assert [line for line in errors if line.startswith("guard ring: fail: ")] == [
         f"guard ring: fail: {BAD_CASES[name]}"
     ]
 
 
 def test_bad_case_messages_differ():
     assert len(set(BAD_CASES.values())) == len(BAD_CASES)
+
+
+def test_supply_short_fails_ring_and_tie(tmp_path):
+    report = guard_ring.check(cases.supply_short(tmp_path / "block.gds"))
+    assert report.failures == [
+        "P+ guard ring is not on VSS alone (its net: VDD, VSS)",
+        f"N+ tie of the n-well at {MAIN_WELL_AT} is not on VDD alone (its net: VDD, VSS)",
+    ]
 
 
 @pytest.mark.parametrize("untied_first", [False, True])
@@ -114,17 +128,18 @@ def test_input_that_cannot_be_checked_fails(tmp_path, capsys, builder, message):
     path = tmp_path / "block.gds"
     if builder is not None:
         builder(path)
-    code, lines = run([path], capsys)
+    code, lines, errors = run([path], capsys)
     assert code != 0
-    assert "guard ring: pass" not in lines
-    assert len(lines) == 1 and lines[0].startswith("guard ring: cannot check: ")
-    assert message in lines[0]
+    assert lines == []
+    assert len(errors) == 1 and errors[0].startswith("guard ring: cannot check: ")
+    assert message in errors[0]
 
 
 def test_missing_top_cell_fails(tmp_path, capsys):
-    code, lines = run([cases.good(tmp_path / "block.gds"), "--cell", "no_such_cell"], capsys)
+    code, lines, errors = run([cases.good(tmp_path / "block.gds"), "--cell", "no_such_cell"], capsys)
     assert code != 0
-    assert lines == [f"guard ring: cannot check: {tmp_path / 'block.gds'}: no cell no_such_cell (top cells: latch_sa)"]
+    assert lines == []
+    assert errors == [f"guard ring: cannot check: {tmp_path / 'block.gds'}: no cell no_such_cell (top cells: latch_sa)"]
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +147,7 @@ def test_missing_top_cell_fails(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 def test_ring_figures_match_hand_calculation(tmp_path, capsys):
-    code, lines = run([cases.good(tmp_path / "block.gds")], capsys)
+    code, lines, _ = run([cases.good(tmp_path / "block.gds")], capsys)
     assert code == 0
     found = [RING_LINE.match(line) for line in lines if RING_LINE.match(line)]
     assert len(found) == 1
@@ -166,35 +181,27 @@ def test_command_line_exit_codes(tmp_path):
 
     missing = command(cases.ring_missing(tmp_path / "missing.gds"))
     assert missing.returncode != 0
-    assert f"guard ring: fail: {BAD_CASES['ring_missing']}" in missing.stdout.splitlines()
+    assert f"guard ring: fail: {BAD_CASES['ring_missing']}" in missing.stderr.splitlines()
 
     absent = command(tmp_path / "absent.gds")
     assert absent.returncode != 0
     assert "guard ring: pass" not in absent.stdout
+    assert absent.stderr.startswith("guard ring: cannot check: ")
 
 
 # ----------------------------------------------------------------------------
 # Real layout
 # ----------------------------------------------------------------------------
 
-def test_real_layout_passes(tmp_path, request):
+def test_real_layout_passes(tmp_path):
     output = tmp_path / "latch_sa.gds"
     build = subprocess.run(
         [sys.executable, "-m", "lacsa", "layout", "--output", str(output)],
-        cwd=ROOT, capture_output=True, text=True, timeout=600,
+        cwd=ROOT, capture_output=True, text=True,
     )
-    if not (ROOT / "lacsa" / "layout.py").exists():
-        request.applymarker(pytest.mark.xfail(
-            strict=False, reason="the layout generator lacsa/layout.py is not there yet"))
-    elif build.returncode != 0:
-        request.applymarker(pytest.mark.xfail(
-            strict=False, reason="python -m lacsa layout does not build the real layout yet"))
-    assert build.returncode == 0, build.stderr
+    assert build.returncode == 0, build.stdout + build.stderr
 
     result = command(output)
-    verdicts = [line for line in result.stdout.splitlines() if line.startswith("guard ring: ")]
-    if result.returncode in (1, 2) and verdicts:
-        request.applymarker(pytest.mark.xfail(
-            strict=False, reason="the real layout fails the guard ring check"))
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "guard ring: pass" in verdicts
+    assert result.stdout.splitlines()[0] == "guard ring: pass"
+    assert result.stderr == ""

@@ -41,6 +41,8 @@ NMOS_DIFF      = ((2.0, 1.5), (5.0, 2.5))
 PMOS_DIFF      = ((5.0, 6.0), (8.0, 7.0))
 MAIN_WELL      = ((1.5, 5.0), (10.5, 9.0))
 SECOND_WELL    = ((6.5, 1.0), (10.5, 3.5))
+RING_VDD_STRAP = ((5.0, 0.0), (5.4, 1.2))
+TIE_VSS_STRAP  = ((3.0, 6.6), (3.4, 8.5))
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -78,6 +80,13 @@ def frame(cell, corners, layer, width, right_width=None, gap=None):
         box(cell, side, layer)
 
 
+def strap(cell, corners, net):
+    (x0, y0), (x1, y1) = corners
+    box(cell, corners, MET2)
+    square(cell, x0 + 0.1, y0 + 0.175, VIA, 0.15)
+    cell.add(gdstk.Label(net, ((x0 + x1) / 2, y1 - 0.2), layer=MET2_PIN[0], texttype=MET2_PIN[1]))
+
+
 def p_tap(cell, corners, width, right_width=None, gap=None):
     frame(cell, corners, TAP, width, right_width, gap)
     psdm_width = width + 2 * IMPLANT_MARGIN
@@ -100,6 +109,9 @@ def draw_ring(cell, options):
             square(cell, 0.165, 0.8 * x, LICON, 0.17)
         if options["ring_to_vss"]:
             square(cell, x + 0.4, 0.165, MCON, 0.17)
+
+    if options["ring_vdd_strap"]:
+        strap(cell, RING_VDD_STRAP, "VDD")
 
 
 def draw_well(cell, corners, tied, contacted=True, to_vdd=True):
@@ -147,6 +159,13 @@ def draw_devices(cell, options):
     square(cell, 10.6, 2.8, VIA, 0.15)
     box(cell, ((10.5, 2.6), (10.9, 7.2)), MET2)
     cell.add(gdstk.Label("VDD", (10.7, 5.0), layer=MET2_PIN[0], texttype=MET2_PIN[1]))
+    if options["tie_vss_strap"]:
+        strap(cell, TIE_VSS_STRAP, "VSS")
+
+    # VDD strap run down onto the ring metal
+    if options["supply_short"]:
+        box(cell, ((10.5, 0.0), (10.9, 2.6)), MET2)
+        square(cell, 10.6, 0.175, VIA, 0.15)
 
     if options["stray"] is not None:
         box(cell, options["stray"], DIFF)
@@ -167,6 +186,10 @@ DEFAULTS = {
     "second_well":       None,
     "second_well_first": False,
     "stray":             None,
+    "ring_vdd_strap":    False,
+    "tie_vss_strap":     False,
+    "supply_short":      False,
+    "removed":           (),
     "hierarchical":      False,
 }
 
@@ -189,6 +212,9 @@ def block(path, name="latch_sa", **changes):
     else:
         draw_ring(ring_cell, options)
         draw_devices(top, options)
+
+    for cell in library.cells:
+        cell.filter(options["removed"])
 
     library.write_gds(str(path))
     return path
@@ -244,6 +270,22 @@ def diffusion_outside(path):
 
 def diffusion_past_ring(path):
     return block(path, stray=((-GRID, 3.0), (1.0, 3.5)))
+
+
+def ring_on_vdd(path):
+    return block(path, ring_vdd_strap=True)
+
+
+def tie_on_vss(path):
+    return block(path, tie_vss_strap=True)
+
+
+def supply_short(path):
+    return block(path, supply_short=True)
+
+
+def nwell_removed(path):
+    return block(path, removed=[NWELL])
 
 
 def diffusion_on_ring_edge(path):
