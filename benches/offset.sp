@@ -129,7 +129,12 @@ repeat 10
   end
 end
 
-let offset_mv = 1e3 * ($low + $high) / 2
+* offset_mv is v(BL) - v(BLB) at SAE 50 % where the decision flips, and OUT
+* wins above it. A DC source in series with BL, positive at the BL pin and
+* negative at the latch, reads with its own sign, and about 1.17 times its
+* value at tt because the latch decides before SAE 50 % on a differential
+* that is still growing.
+let offset_mv     = 1e3 * ($low + $high) / 2
 let systematic_mv = abs(offset_mv)
 print offset_mv systematic_mv
 .endc

@@ -149,13 +149,14 @@ let e_a = supply * (qdd_a + qbl_a + qblb_a + qsae_a + qsaeb_a)
 let e_b = supply * (qdd_b + qbl_b + qblb_b + qsae_b + qsaeb_b)
 
 * figures, the worse polarity each
-let delay_ps     = 1e12 * max(delay_a, delay_b)
-let vsense_ratio = min(vs_a, vs_b) / supply
-let restore_ratio = min(win_a, win_b) / supply
-let energy_fj    = 1e15 * max(e_a, e_b)
-let dvbl_mv      = 1e3 * min(dvbl_a, dvbl_b)
+let delay_ps       = 1e12 * max(delay_a, delay_b)
+let vsense_ratio   = min(vs_a, vs_b) / supply
+let restore_ratio  = min(win_a, win_b) / supply
+let energy_fj      = 1e15 * max(e_a, e_b)
+let dvbl_mv        = 1e3 * min(dvbl_a, dvbl_b)
+let dvbl_error_mv  = 1e3 * max(abs(dvbl_a - dvbl), abs(dvbl_b - dvbl))
 let delay_skew_pct = 100 * abs(delay_a - delay_b) / min(delay_a, delay_b)
-print delay_ps vsense_ratio restore_ratio energy_fj dvbl_mv delay_skew_pct
-print delay_a delay_b vs_a vs_b e_a e_b
+print delay_ps vsense_ratio restore_ratio energy_fj dvbl_mv dvbl_error_mv delay_skew_pct
+print delay_a delay_b vs_a vs_b win_a win_b e_a e_b
 .endc
 .end

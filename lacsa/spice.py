@@ -9,7 +9,6 @@ import subprocess
 from pathlib import Path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-RUN_LIMIT_S = 600
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
@@ -66,11 +65,11 @@ def run(deck, folder, name="run", may_fail=()):
     path.write_text(deck)
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path}: ngspice did not finish") from None
+
+    # ngspice runs without a time-out, because a loaded machine must not decide
+    # a result. Every analysis ends on its own counted steps.
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     text = done.stdout + done.stderr
     log.write_text(text)
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED_MEASURE.match(line)]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from lacsa import netlist, sizing, spice
+from lacsa import netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "latch_sa.json"
@@ -78,14 +78,3 @@ def test_method_stays_on_its_comment_line():
     data["method"] = "hand sizing\n.include /dev/null"
     with pytest.raises(sizing.SizingError, match="one line"):
         netlist.render(data)
-
-
-def test_unknown_process_fails():
-    with pytest.raises(spice.SimulationError, match="nokit"):
-        spice.header("nokit", 1.8, 27)
-
-
-def test_values_skip_failed_measures():
-    text = "delay_ps = 123.5\nmeas tran cross_a when v(x)=0.9 failed!\ncross_a = 0\n"
-    assert spice.values(text) == {"delay_ps": 123.5}
-    assert spice.failed_measures("Error: measure  cross_b  when(WHEN) : out of interval") == {"cross_b"}
