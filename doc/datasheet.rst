@@ -195,6 +195,10 @@ The project's own rows of the same run are listed below.
      - <= 2 %
      - 0.23 %
      - ff_hv_hot
+   * - Error of the trimmed bitline differential, worse polarity
+     - <= 1 mV
+     - 0.16 mV
+     - ff_lv_hot
    * - Bitline differential left after 2.0 ns of precharge
      - <= 2 mV
      - 0.09 mV
@@ -203,6 +207,8 @@ The project's own rows of the same run are listed below.
      - >= 0.9 VDD
      - 0.743 VDD, missed
      - sf_hv_hot
+
+The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
 With 30 other mismatch samples (``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30``) the offset sigma read 7.7 mV to 8.9 mV over the 21 corners.
 

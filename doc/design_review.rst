@@ -141,3 +141,45 @@ The cases below appeared when the hand sizing was first simulated on its extract
      - Magic's extraction here is nominal, so no run covers wiring at its extreme against the transistor corners.
      - Held for row 4. With the extracted wiring at +15 % capacitance and +20 % resistance, a run outside signoff read 150.6 fJ at fs_hv_hot.
      - Not fixed. Pending row lacsa:crossings.
+
+5 Cases found in the review of the first block
+==============================================
+
+The cases below were found by trying the tool as a new user would, reading its code and tests and probing its benches. Each is now a test in tests/ or a row of the signoff configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 30 31
+
+   * - No
+     - Case
+     - Result
+     - Fix and cover
+   * - T1
+     - The template wrote W and L with two decimals, so a length of 0.175 um reached the schematic as 0.17 um while the layout drew 0.175 um.
+     - Held.
+     - Sizes are written as their grid value with three decimals. tests/test_netlist.py holds the rendered line of w = 0.425 and l = 0.155 to its literal text.
+   * - T2
+     - A sizing with a missing or unknown device, a boolean or non-finite size, another cell or unit, a width of 1e6 um or a method of two lines was accepted or failed with a traceback. The 1e6 um width wrote an 836 MB GDS, and a second method line became a live SPICE line.
+     - Held.
+     - The sizing is checked against its topology and the tool's range of 0.42 um to 5 um by 0.15 um to 1 um before anything is written. tests/test_sizing.py and tests/test_command.py hold each case, and each bound just inside and just past.
+   * - T3
+     - The guard ring check passed a ring shorted to VDD and a layout with no n-well, and its real-layout test turned a failed check into an expected failure.
+     - Held. With the ring removed, the test suite stayed green.
+     - The ring must be on VSS alone and each n-well tie on VDD alone, and PMOS diffusion outside every n-well fails. tests/test_guard_ring.py builds and checks the real layout with no expected failure.
+   * - T4
+     - The offset bench was never compared with a known offset.
+     - A DC source of +5 mV and -5 mV in series with BL read +5.96 mV and -5.76 mV at tt on the schematic, because offset_mv is referred to the bitline differential at SAE 50 %, which still ramps there. The sign is right.
+     - The sign and a gain of 1.1 to 1.25 are tests. The case asking for 0.3 mV stays as a listed miss and pending row lacsa:offset_static_source. Row 2 keeps the larger, ramp-referred figure.
+   * - T5
+     - The worse-polarity and worse-state picks of the sense and leak benches were never run with unequal sides, and a polarity trimmed to 130 mV would pass unseen.
+     - Held for the trim. The picks were right.
+     - Test latches with a load or a leak on one output only, in both orders, and with Mtop's drain opened. The sense bench prints the larger trim error, held to 1 mV by own row dvbl_trim at every corner.
+   * - T6
+     - The runner stopped ngspice after 600 s of wall time, so a loaded machine could decide a result.
+     - Held.
+     - The time-out is removed, and every analysis ends on its own counted steps. tests/test_spice.py.
+   * - T7
+     - The history bench had no test of its own.
+     - At tt, 1.62 V and -40 C on the schematic, 2.0 ns of precharge left 0.0012 mV and both reads right, and 0.5 ns left 116.6 mV and a wrong read.
+     - tests/test_benches.py runs both.
