@@ -30,6 +30,11 @@ def topology(cell):
     return form
 
 
+def first_unknown(names, known):
+    extra = sorted(set(names) - set(known))
+    return extra[0] if extra else None
+
+
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
@@ -37,9 +42,9 @@ def is_number(value):
 def check_device(source, name, device, kind):
     if not isinstance(device, dict):
         raise SizingError(f"{source}: {name} must be an object of type, w and l")
-    unknown = sorted(set(device) - DEVICE_KEYS)
-    if unknown:
-        raise SizingError(f"{source}: {name} has an unknown key {unknown[0]!r}")
+    unknown = first_unknown(device, DEVICE_KEYS)
+    if unknown is not None:
+        raise SizingError(f"{source}: {name} has an unknown key {unknown!r}")
     if device.get("type") != kind:
         raise SizingError(f"{source}: {name} must be a {kind}, not {device.get('type')!r}")
 
@@ -61,9 +66,9 @@ def check(sizing, cell, source="sizing"):
     form = topology(cell)
     if not isinstance(sizing, dict):
         raise SizingError(f"{source}: not a sizing file (not a JSON object)")
-    unknown = sorted(set(sizing) - TOP_KEYS)
-    if unknown:
-        raise SizingError(f"{source}: unknown key {unknown[0]!r}")
+    unknown = first_unknown(sizing, TOP_KEYS)
+    if unknown is not None:
+        raise SizingError(f"{source}: unknown key {unknown!r}")
     if sizing.get("cell") != cell:
         raise SizingError(f"{source}: sizes cell {sizing.get('cell')!r}, not {cell}")
     if sizing.get("units") != "um":
@@ -78,9 +83,9 @@ def check(sizing, cell, source="sizing"):
     devices = sizing.get("devices")
     if not isinstance(devices, dict):
         raise SizingError(f"{source}: devices must be an object of device name to sizes")
-    for name in devices:
-        if name not in form.devices:
-            raise SizingError(f"{source}: {name} is not a device of {cell}")
+    unknown = first_unknown(devices, form.devices)
+    if unknown is not None:
+        raise SizingError(f"{source}: {unknown} is not a device of {cell}")
     for name, kind in form.devices.items():
         if name not in devices:
             raise SizingError(f"{source}: has no sizes for {name}")

@@ -185,3 +185,12 @@ def test_missing_and_garbled_sizing_fail(tmp_path):
         sizing.load(written(tmp_path, None, '{"devices": {"Mdown": '), "latch_sa")
     with pytest.raises(sizing.SizingError, match="not a sizing file"):
         sizing.load(written(tmp_path, None, "[1, 2]"), "latch_sa")
+
+
+@pytest.mark.parametrize("where", ["top", "devices", "device"])
+def test_empty_key_fails(tmp_path, where):
+    data = committed()
+    target = {"top": data, "devices": data["devices"], "device": data["devices"]["Mdown"]}[where]
+    target[""] = 1
+    with pytest.raises(sizing.SizingError, match="unknown key ''|  is not a device"):
+        sizing.load(written(tmp_path, data), "latch_sa")
