@@ -30,6 +30,7 @@ def render(sizing, cell="latch_sa", sizing_path="sizing/latch_sa.json"):
     return template.render(
         cell=cell,
         devices=sizing["devices"],
+        nets=form.nets,
         method=sizing.get("method", "not stated"),
         sizing_path=sizing_path,
     )
