@@ -319,6 +319,10 @@ class Plan:
         return snap(self.top - self.bottom)
 
 
+# Mtop and Mbottom are drawn as two fingers of w/2 between rail contacts.
+TWO_FINGER = ("Mtop", "Mbottom")
+
+
 def devices_of(sizing):
     """Devices of a checked latch_sa sizing. Matched pairs share one diffusion row, so each needs one width."""
     devices = sizings.check(sizing, "latch_sa")["devices"]
@@ -326,12 +330,19 @@ def devices_of(sizing):
         if not math.isclose(devices[first]["w"], devices[second]["w"], abs_tol=1e-9):
             raise LayoutError(f"{first} and {second} share one diffusion row and need one width "
                               f"(now {devices[first]['w']} and {devices[second]['w']} um)")
-    for name in ("Mtop", "Mbottom"):
+    for name in TWO_FINGER:
         finger = devices[name]["w"] / 2
         if finger < MIN_GATE_WIDTH - 1e-9 or not on_grid(finger):
             raise LayoutError(f"{name} is drawn as two fingers of w/2, so its w must be at least "
                               f"{2 * MIN_GATE_WIDTH:g} um and a multiple of {2 * GRID:g} um")
     return devices
+
+
+def drawn_sizes(sizing):
+    """{(type, w, l)} of the transistors as drawn, dummies aside."""
+    devices = devices_of(sizing)
+    return {(device["type"], snap(device["w"] / 2) if name in TWO_FINGER else device["w"], device["l"])
+            for name, device in devices.items()}
 
 
 def build_rows(devices):

@@ -90,14 +90,55 @@ def values(text):
     return {name: value for name, value in found.items() if name not in failed}
 
 
-def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None, seed=None):
-    """A bench deck with the kit header first, the cells included and the corner's parameters last."""
+def bench_body(bench):
+    """A bench deck's text without its .end, with its includes made absolute."""
     bench = Path(bench).resolve()
     body = bench.read_text()
     body = re.sub(r"(?im)^\.end\s*$", "", body)
-    body = re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{bench.parent / match[2]}", body)
+    return re.sub(r"(?im)^(\.include\s+)(?![/$])(\S+)", lambda match: f"{match[1]}{bench.parent / match[2]}", body)
+
+
+def bench_deck(bench, cells, process="tt", vdd=1.8, temp=27, params=None, seed=None):
+    """A bench deck with the kit header first, the cells included and the corner's parameters last."""
+    bench = Path(bench).resolve()
+    body = bench_body(bench)
     overrides = {"vdd": vdd, **(params or {})}
     tail = "\n".join(f".param {name}={value}" for name, value in overrides.items())
     return (f"* {bench.stem} at {process} {vdd} V {temp} C\n"
             f"{header(process, vdd, temp, seed=seed)}"
             f".include {Path(cells).resolve()}\n{body}\n{tail}\n.end\n")
+
+
+def read_raw(path):
+    """{vector name: array} of a binary ngspice raw file with real data and one plot."""
+    import numpy
+
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SimulationError(f"{path}: can't be read ({error})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path}: not a binary ngspice raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip(), value.strip())
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path}: holds complex data, where real data is read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+        names = [header[start + index].split()[1].lower() for index in range(count)]
+
+        # ngspice wraps a saved device value by its unit, i(@m...[id]), v(@m...[vth]).
+        names = [re.sub(r"^[iv]\((@.*)\)$", r"\1", name) for name in names]
+    except (KeyError, ValueError, IndexError):
+        raise SimulationError(f"{path}: garbled raw file header") from None
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SimulationError(f"{path}: holds {len(body)} bytes of data where {8 * count * points} are needed")
+    table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# __init__.py    Device tables, looked up by quantity name
+# ----------------------------------------------------------------------------
+
+import zipfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from .kits import LutError, find as find_kit
+
+FOLDER     = Path("build/lut")
+QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cdd")
+AXES       = ("vsb", "vds", "vgs")
+FORMAT     = 1
+
+
+def table_path(folder, kit, device, process, temp):
+    return Path(folder) / kit / f"{device}_{process}_{int(temp)}.npz"
+
+
+def mismatch_path(folder, kit, device):
+    return Path(folder) / kit / f"{device}_mismatch.npz"
+
+
+def geometry_index(widths, lengths, w, l, where):
+    hits = numpy.flatnonzero((numpy.abs(widths - w) < 1e-6) & (numpy.abs(lengths - l) < 1e-6))
+    if not len(hits):
+        swept = ", ".join(f"{a:g}/{b:g}" for a, b in zip(widths, lengths))
+        raise LutError(f"{where} has no geometry w={w:g} l={l:g} um (swept w/l: {swept})")
+    return int(hits[0])
+
+
+def read_npz(path, keys):
+    if not path.is_file():
+        raise LutError(f"no table {path}; build it with python -m lacsa.lut")
+    try:
+        with numpy.load(path, allow_pickle=False) as stored:
+            found = {key: stored[key] for key in stored.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+        raise LutError(f"{path}: not a readable table ({error})") from None
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise LutError(f"{path}: garbled table, no {missing[0]!r}")
+    try:
+        stored_format = int(found["format"])
+    except (TypeError, ValueError):
+        raise LutError(f"{path}: garbled table, format {found['format']!r} is not a number") from None
+    if stored_format != FORMAT:
+        raise LutError(f"{path}: table format {stored_format}, where {FORMAT} is read")
+    return found
+
+
+@dataclass
+class Table:
+    """One device at one process and temperature, every swept geometry.
+
+    Voltages and currents of a PMOS are magnitudes (VSG, VSD, VBS, -ID).
+    Capacitances include the overlaps, and cdd the drain junction.
+    """
+    path:    Path
+    kit:     str
+    device:  str
+    process: str
+    temp:    float
+    axes:    dict
+    widths:  numpy.ndarray
+    lengths: numpy.ndarray
+    data:    dict
+
+    def geometry(self, w, l):
+        return geometry_index(self.widths, self.lengths, w, l, self.path)
+
+    def lookup(self, quantity, w, l, vgs, vds, vsb=0.0):
+        """quantity at the bias, linear in each of VGS, VDS and VSB."""
+        if quantity not in self.data:
+            raise LutError(f"no quantity {quantity!r} in the tables (known: {', '.join(QUANTITIES)})")
+        values = self.data[quantity][self.geometry(w, l)]
+        bias = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vsb, vds, vgs)))
+
+        # Trilinear interpolation, one axis at a time.
+        weights = []
+        for name, points in zip(AXES, bias):
+            axis = self.axes[name]
+            outside = numpy.ravel((points < axis[0] - 1e-9) | (points > axis[-1] + 1e-9))
+            if numpy.any(outside):
+                raise LutError(f"{name}={numpy.ravel(points)[numpy.argmax(outside)]:g} V is outside the swept "
+                               f"{axis[0]:g} to {axis[-1]:g} V of {self.path}")
+            index = numpy.clip(numpy.searchsorted(axis, points, side="right") - 1, 0, len(axis) - 2)
+            fraction = (points - axis[index]) / (axis[index + 1] - axis[index])
+            weights.append((index, fraction))
+        result = 0.0
+        for corner in range(8):
+            steps = [(corner >> bit) & 1 for bit in range(3)]
+            weight = 1.0
+            indices = []
+            for (index, fraction), step in zip(weights, steps):
+                weight = weight * (fraction if step else 1.0 - fraction)
+                indices.append(index + step)
+            result = result + weight * values[tuple(indices)]
+        return result if numpy.ndim(result) else float(result)
+
+    def off_current(self, w, l, vds):
+        """Drain current at VGS = 0 and VSB = 0."""
+        return self.lookup("id", w, l, 0.0, vds, 0.0)
+
+
+def load(device, process, temp, folder=FOLDER, kit="sky130"):
+    chosen = find_kit(kit)
+    chosen.polarity(device)
+    if process not in chosen.processes:
+        raise LutError(f"kit {kit} has no process corner {process!r} (known: {', '.join(chosen.processes)})")
+    path = table_path(folder, kit, device, process, temp)
+    found = read_npz(path, ("format", "widths", "lengths", *AXES, *QUANTITIES))
+    shape = (len(found["widths"]), *(len(found[axis]) for axis in AXES))
+    for quantity in QUANTITIES:
+        if found[quantity].shape != shape:
+            raise LutError(f"{path}: garbled table, {quantity} has shape {found[quantity].shape} for {shape}")
+        if not numpy.all(numpy.isfinite(found[quantity])):
+            raise LutError(f"{path}: garbled table, {quantity} holds a value that is not a number")
+    return Table(path=path, kit=kit, device=device, process=process, temp=temp,
+                 axes={axis: found[axis].astype(float) for axis in AXES},
+                 widths=found["widths"], lengths=found["lengths"],
+                 data={quantity: found[quantity].astype(float) for quantity in QUANTITIES})
+
+
+def sigma_vth(device, w, l, folder=FOLDER, kit="sky130"):
+    """Threshold sigma (V) of one device of w by l, from the kit's mismatch models."""
+    find_kit(kit).polarity(device)
+    path = mismatch_path(folder, kit, device)
+    found = read_npz(path, ("format", "widths", "lengths", "sigma", "samples"))
+    return float(found["sigma"][geometry_index(found["widths"], found["lengths"], w, l, path)])
