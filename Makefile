@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CELL        := latch_sa
 
-.PHONY: all netlist cells layout signoff test clean
+.PHONY: all netlist cells layout lut lut-sizing predict signoff test clean
 
 all: signoff
 
@@ -38,10 +38,28 @@ layout: $(VENV)/installed
 	$(PYTHON) -m lacsa layout --output build/gds/$(CELL).gds
 
 # ----------------------------------------------------------------------------
+# Device tables and the prediction check
+# ----------------------------------------------------------------------------
+
+# lut-sizing sweeps the geometries of the committed sizing and of the bench's
+# drivers, which is what signoff's prediction check reads; lut sweeps every
+# length and width of the search as well.
+lut-sizing: $(VENV)/installed
+	$(PYTHON) -m lacsa.lut
+
+lut: $(VENV)/installed
+	$(PYTHON) -m lacsa.lut --full
+
+# The check at every corner on the last extraction, outside signoff
+predict: lut-sizing layout
+	$(SIGNOFF) extract signoff/$(CELL).toml --out build/extract-log
+	$(PYTHON) -m lacsa.predict --netlist build/extracted/$(CELL).spice
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: netlist layout
+signoff: netlist layout lut-sizing
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/$(CELL).toml
 
 test: $(VENV)/installed

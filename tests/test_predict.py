@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# test_predict.py    Prediction check against ngspice
+# ----------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lacsa import predict, spice
+
+SCHEMATIC = "cells/latch_sa.spice"
+
+
+def result(predicted_ps=100.0, predicted_increase=4.0):
+    return predict.Result("tt", 100.0, predicted_ps, 4.0, predicted_increase)
+
+
+# ----------------------------------------------------------------------------
+# Limit
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("predicted, met", [(134.9, True), (135.1, False), (65.1, True), (64.9, False)])
+def test_fresh_error_just_inside_and_past_the_limit_both_ways(predicted, met):
+    assert result(predicted_ps=predicted).met is met
+
+
+@pytest.mark.parametrize("predicted, met", [(5.396, True), (5.404, False), (2.604, True), (2.596, False)])
+def test_aged_error_just_inside_and_past_the_limit_both_ways(predicted, met):
+    assert result(predicted_increase=predicted).met is met
+
+
+def test_an_increase_that_ngspice_does_not_show_cannot_be_judged():
+    with pytest.raises(predict.CheckError, match="can't be judged"):
+        predict.Result("tt", 100.0, 100.0, 0.0, 3.0).aged_error
+    with pytest.raises(predict.CheckError, match="can't be judged"):
+        predict.Result("tt", 100.0, 100.0, -1.0, 3.0).aged_error
+
+
+def test_table_names_the_worst_corner_of_each_error_in_either_order():
+    first = predict.Result("tt", 100.0, 110.0, 4.0, 4.2)
+    second = predict.Result("ss_lv_cold", 100.0, 95.0, 4.0, 5.0)
+    for results in ([first, second], [second, first]):
+        worst = predict.table(results).splitlines()[-1]
+        assert "worst fresh error 10.0 % at tt" in worst
+        assert "worst aged error 25.0 % at ss_lv_cold" in worst
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def test_corner_not_in_the_limits_file_fails(capsys):
+    assert predict.main(["--netlist", SCHEMATIC, "--corner", "nocorner"]) == 1
+    assert "corner nocorner is not in the limits file" in capsys.readouterr().err
+
+
+def test_garbled_limits_file_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]]\nname = 'tt'\nprocess = 'tt'\n")
+    assert predict.main(["--netlist", SCHEMATIC, "--limits", str(limits)]) == 1
+    assert "garbled corner" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert predict.main(["--netlist", str(tmp_path / "none.spice"), "--corner", "tt"]) == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+def test_netlist_of_another_cell_fails(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other A B\nR1 A B 1k\n.ends other\n")
+    assert predict.main(["--netlist", str(other), "--corner", "tt"]) == 1
+    assert "no .subckt latch_sa" in capsys.readouterr().err
+
+
+def test_missing_tables_fail(tmp_path, capsys):
+    assert predict.main(["--netlist", SCHEMATIC, "--corner", "tt", "--lut", str(tmp_path / "empty"),
+                         "--folder", str(tmp_path / "runs")]) == 1
+    assert "no table" in capsys.readouterr().err
+
+
+def test_truncated_table_fails(tmp_path, lut_folder, capsys):
+    copy = tmp_path / "lut"
+    shutil.copytree(lut_folder, copy)
+    table = copy / "sky130" / "nfet_01v8_tt_27.npz"
+    table.write_bytes(table.read_bytes()[: table.stat().st_size // 2])
+    assert predict.main(["--netlist", SCHEMATIC, "--corner", "tt", "--lut", str(copy),
+                         "--folder", str(tmp_path / "runs")]) == 1
+    assert "not a readable table" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("* measured cycle", "* cycle", "no '\\* measured cycle' section"),
+    ("* energy", "* charge", "no '\\* energy' section"),
+    ("tran 1p $&t_end", "tran 1p 4.8n", "no single 'tran 1p"),
+])
+def test_a_sense_bench_of_another_shape_fails(tmp_path, old, new, message):
+    bench = tmp_path / "sense.sp"
+    bench.write_text(Path("benches/sense.sp").read_text().replace(old, new))
+    with pytest.raises(predict.CheckError, match=message):
+        predict.deck("", SCHEMATIC, [], {}, bench)
+
+
+def test_deck_runs_the_measured_cycle_fresh_and_aged_to_sae_fall():
+    text = predict.deck("", SCHEMATIC, [], {})
+    fresh, aged = text.split(predict.AGED_MARKER)
+    for part in (fresh, aged):
+        assert part.count("tran 1p $&t_fall") == 1 and "integ" not in part.split("* measured cycle")[-1]
+    assert text.count("tran 1p $&t_end") == 0 and text.count(".endc") == 1
+
+
+def test_a_failed_simulation_fails(tmp_path):
+    broken = Path(SCHEMATIC).read_text().replace(".ends latch_sa", "Xmissing S SB nosuchcell\n.ends latch_sa")
+    header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})
+    with pytest.raises(spice.SimulationError):
+        predict.simulate(header, broken, tmp_path, 0.030)
+
+
+# ----------------------------------------------------------------------------
+# Whole check at one corner
+# ----------------------------------------------------------------------------
+
+def test_check_at_tt_on_the_schematic(tmp_path, lut_folder, capsys):
+    assert predict.main(["--netlist", SCHEMATIC, "--corner", "tt", "--lut", str(lut_folder),
+                         "--folder", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    row = lines[1].split()
+    assert row[0] == "tt"
+
+    # ngspice's fresh delay and aged increase sit where the sense bench has
+    # put them on this schematic (123 ps, 3.7 %).
+    simulated_ps, predicted_ps, fresh_error = map(float, row[1:4])
+    simulated_increase, predicted_increase, aged_error = map(float, row[4:7])
+    assert 100 < simulated_ps < 150 and 2.5 < simulated_increase < 5
+    assert fresh_error == pytest.approx(100 * abs(predicted_ps - simulated_ps) / simulated_ps, abs=0.1)
+    assert aged_error == pytest.approx(100 * abs(predicted_increase - simulated_increase) / simulated_increase,
+                                       abs=0.2)
+    assert "worst fresh error" in lines[-1]
+
+
+def test_a_kit_without_tables_fails(tmp_path, lut_folder, capsys):
+    assert predict.main(["--netlist", SCHEMATIC, "--corner", "tt", "--lut", str(lut_folder), "--kit", "nokit",
+                         "--folder", str(tmp_path)]) == 1
+    assert "no kit named 'nokit'" in capsys.readouterr().err
