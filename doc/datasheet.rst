@@ -215,7 +215,7 @@ With 30 other mismatch samples (``signoff sim signoff/latch_sa.toml offset --see
 7 Delay estimate
 ================
 
-lacsa estimates the sensing delay from device tables, so that the sizing search can rank sizes without a transistor-level run. The tables hold id, gm, gds, vth and the gate and drain capacitances of nfet_01v8 and pfet_01v8 at every swept width and length, over VGS and VDS from 0 V to 2 V and VSB from 0 V to 1.6 V, at the five process corners and at -40 C, 27 C and 125 C. Each device of the latch is described by Sakurai and Newton's alpha-power law, whose alpha, K and threshold are fitted from the tables at the process, temperature and supply of the corner, at VDS = VDD from 0.1 V above the threshold to VDD.
+lacsa estimates the sensing delay from device tables, so that the sizing search can rank sizes without a transistor-level run. The tables hold id, gm, gds, vth and the gate and drain capacitances of nfet_01v8 and pfet_01v8 at every swept width and length, over VGS and VDS from 0 V to 2 V and VSB from 0 V to 1.6 V, at the five process corners and at -40 C, 27 C and 125 C. They also hold the threshold sigma of each geometry from the kit's mismatch models, at tt and 27 C. Each device of the latch is described by Sakurai and Newton's alpha-power law, whose alpha, K and threshold are fitted from the tables at the process, temperature and supply of the corner, at VDS = VDD from 0.1 V above the threshold to VDD.
 
 The estimate integrates S, SB, BOT, both outputs, both bitlines and SAE with these currents. The node capacitances are a matrix of the tables' gate, overlap and junction capacitances and of the wiring capacitance of the netlist that is estimated. The estimate also contains the sense bench's enable driver, the pass devices' channel charge that enters S and SB as SAE rises, the level at which BOT rests before SAE rises, and the extracted wiring resistance between Mbottom and the NMOS pair. The delay of each polarity is split into three phases, which are listed below.
 
@@ -241,7 +241,7 @@ The estimate integrates S, SB, BOT, both outputs, both bitlines and SAE with the
 
 The aged increase is equation 4 of the reference (section II.B), the sum over these devices of their share of the delay times n dVth / (VDD - Vth), where n is the fitted alpha. The pass devices, the PMOS pair, Mtop and the output NMOS are taken as off the critical path.
 
-The prediction check (``python -m lacsa.predict``) holds both figures to ngspice within 35 %. It runs as the command bench predict of signoff on the extracted netlist, with the fresh and the aged transients of the sense bench in one ngspice session, and with every gate shifted by a source in series (30 mV on every PMOS, 15 mV on every NMOS). The figures below are from that bench in ``signoff run signoff/latch_sa.toml``, for the worse polarity.
+The prediction check (``python -m lacsa.predict``) holds both figures to ngspice within 35 %. It runs as the command bench predict of signoff on the extracted netlist, with the fresh and the aged transients of the sense bench in one ngspice session, each stopped when SAE falls, and with every gate shifted by a source in series (30 mV on every PMOS, 15 mV on every NMOS). The figures below are from that bench in ``signoff run signoff/latch_sa.toml``, in the clean-clone CI run of commit 63e24ef, for the worse polarity.
 
 .. list-table::
    :header-rows: 1
@@ -253,9 +253,155 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
      - Aged increase, ngspice (%)
      - Aged increase, equation 4 (%)
      - Error (%)
-PREDICTION_ROWS
+   * - tt
+     - 188.2
+     - 171.4
+     - 8.9
+     - 3.42
+     - 3.51
+     - 2.5
+   * - tt_lv_cold
+     - 227.7
+     - 212.9
+     - 6.5
+     - 4.84
+     - 5.17
+     - 6.7
+   * - tt_lv_hot
+     - 229.8
+     - 210.1
+     - 8.6
+     - 3.81
+     - 3.57
+     - 6.3
+   * - tt_hv_cold
+     - 150.0
+     - 137.5
+     - 8.3
+     - 3.04
+     - 3.27
+     - 7.4
+   * - tt_hv_hot
+     - 168.8
+     - 152.5
+     - 9.7
+     - 2.68
+     - 2.54
+     - 5.0
+   * - ss_lv_cold
+     - 267.5
+     - 256.5
+     - 4.1
+     - 5.06
+     - 5.42
+     - 7.1
+   * - ss_lv_hot
+     - 270.9
+     - 253.2
+     - 6.5
+     - 3.86
+     - 3.69
+     - 4.3
+   * - ss_hv_cold
+     - 171.5
+     - 161.0
+     - 6.1
+     - 3.09
+     - 3.37
+     - 9.1
+   * - ss_hv_hot
+     - 195.3
+     - 180.4
+     - 7.6
+     - 2.68
+     - 2.60
+     - 3.0
+   * - ff_lv_cold
+     - 194.9
+     - 181.5
+     - 6.9
+     - 4.64
+     - 4.89
+     - 5.4
+   * - ff_lv_hot
+     - 197.3
+     - 178.6
+     - 9.5
+     - 3.79
+     - 3.40
+     - 10.3
+   * - ff_hv_cold
+     - 131.3
+     - 118.7
+     - 9.6
+     - 3.00
+     - 3.14
+     - 4.6
+   * - ff_hv_hot
+     - 146.9
+     - 131.1
+     - 10.7
+     - 2.67
+     - 2.45
+     - 8.3
+   * - sf_lv_cold
+     - 238.7
+     - 215.8
+     - 9.6
+     - 5.57
+     - 6.02
+     - 8.1
+   * - sf_lv_hot
+     - 227.1
+     - 203.2
+     - 10.5
+     - 4.05
+     - 3.84
+     - 5.3
+   * - sf_hv_cold
+     - 152.2
+     - 135.6
+     - 10.9
+     - 3.30
+     - 3.61
+     - 9.6
+   * - sf_hv_hot
+     - 166.4
+     - 147.9
+     - 11.1
+     - 2.79
+     - 2.69
+     - 3.5
+   * - fs_lv_cold
+     - 224.5
+     - 218.0
+     - 2.9
+     - 4.44
+     - 4.63
+     - 4.3
+   * - fs_lv_hot
+     - 236.2
+     - 221.8
+     - 6.1
+     - 3.69
+     - 3.36
+     - 9.1
+   * - fs_hv_cold
+     - 149.9
+     - 141.1
+     - 5.9
+     - 2.88
+     - 3.02
+     - 5.0
+   * - fs_hv_hot
+     - 172.4
+     - 159.0
+     - 7.8
+     - 2.61
+     - 2.41
+     - 7.6
 
-The estimate reads 3 % to 11 % short at every corner, because the wiring resistance is taken into account on the tail path only. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the estimated delay and the terms of equation 4, and each must make the check fail.
+The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the estimated delay and the terms of equation 4, and each must make the check fail.
 
 8 Not characterised
 ===================
