@@ -229,8 +229,7 @@ def run_corners(arguments):
         return check_corner(corner, netlist_text, header, Path(arguments.folder) / corner.name, arguments.lut,
                             arguments.kit)
 
-    jobs = arguments.jobs or max(1, len(os.sched_getaffinity(0)))
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.jobs or spice.workers()) as pool:
         results = list(pool.map(one, corners))
     print(table(results))
     return results

@@ -26,11 +26,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_library():
+def kit_library(relative="sky130A/libs.tech/combined/sky130.lib.spice"):
+    """The model library at relative under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set, so the kit's models can't be found")
-    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    library = Path(root, relative)
     if not library.is_file():
         raise SimulationError(f"no model library at {library}")
     return library
@@ -47,6 +48,11 @@ def header(process, vdd, temp, params=None, seed=None):
              f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(lines) + "\n"
+
+
+def workers():
+    """ngspice runs at once: one for each core that this process may use."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def failed_measures(text):

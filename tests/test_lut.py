@@ -52,7 +52,7 @@ def terminals(device, vgs, vds, vsb):
 @pytest.fixture(scope="module")
 def operating_points(tmp_path_factory):
     """{bias name: (id, gm)} of every bias in BIASES, from one op."""
-    lines = ["* table biases as operating points", f".lib {sweep.library(KIT)} {PROCESS}", f".temp {TEMP}"]
+    lines = ["* table biases as operating points", f".lib {spice.kit_library(KIT.library)} {PROCESS}", f".temp {TEMP}"]
     probes = []
     for index, (device, w, l, vgs, vds, vsb) in enumerate(BIASES.values()):
         for node, volts in zip("sgdb", terminals(device, vgs, vds, vsb)):
@@ -101,7 +101,7 @@ def test_sigma_vth_matches_constant_current_monte_carlo(lut_folder, tmp_path):
     device, w, l = SIGMA_DEVICE
     current = 100e-9 * w / l
     lines = [f"* {SAMPLES} diode-connected {device} at a constant current",
-             f".lib {sweep.library(KIT)} {PROCESS}_mm", f".option seed={SEED}", f".temp {TEMP}"]
+             f".lib {spice.kit_library(KIT.library)} {PROCESS}_mm", f".option seed={SEED}", f".temp {TEMP}"]
     for index in range(SAMPLES):
         lines.append(f"I{index} 0 g{index} {current:.6g}")
         lines.append(sweep.instance(KIT, device, index, w, l, drain=f"g{index}", gate=f"g{index}",

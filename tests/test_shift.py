@@ -63,7 +63,7 @@ def operating_points(tmp_path_factory, shifted):
     zero_lines = shift.alter_lines(devices, {device.name: 0.0 for device in devices}, ["xaged"])
     doubled_lines = shift.alter_lines(devices, lambda device: doubled.get(device.name, 0.0), ["xaged"])
     probes = [probe("xfresh", index) for index in DEVICES]
-    lines = ["* fresh and shifted cell at one bias", f".lib {sweep.library(KIT)} tt", ".temp 27",
+    lines = ["* fresh and shifted cell at one bias", f".lib {spice.kit_library(KIT.library)} tt", ".temp 27",
              cell("fresh"), text,
              f"Vdd vdd 0 {VDD:g}", f"Vgn gn 0 {BIAS:g}", f"Vgp gp 0 {VDD - BIAS:g}"]
     for copy in ("fresh", "aged"):

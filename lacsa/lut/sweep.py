@@ -2,7 +2,6 @@
 # sweep.py    ngspice sweeps that write the device tables
 # ----------------------------------------------------------------------------
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,16 +18,6 @@ SAVES_PER_LINE = 12
 # ngspice's set-up time grows faster than the number of instances, so a
 # mismatch run holds at most this many.
 MISMATCH_INSTANCES = 1000
-
-
-def library(kit):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LutError("PDK_ROOT is not set, so the kit's models can't be found")
-    path = Path(root, kit.library)
-    if not path.is_file():
-        raise LutError(f"no model library at {path}")
-    return path
 
 
 def instance(kit, device, index, w, l, drain="d", gate="g", source="0", bulk="b"):
@@ -53,7 +42,7 @@ def sweep_deck(kit, device, process, temp, geometries):
     sign = 1 if kit.polarity(device) == "n" else -1
     vgs, vds = kit.vgs, kit.vds
     lines = [f"* {device} tables at {process} {temp} C",
-             f".lib {library(kit)} {process}",
+             f".lib {spice.kit_library(kit.library)} {process}",
              f".temp {temp}",
              "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     lines += [instance(kit, device, index, w, l) for index, (w, l) in enumerate(geometries)]
@@ -135,7 +124,7 @@ def mismatch_deck(kit, device, geometries, samples, seed):
     process, temp, bias = kit.mismatch
     sign = 1 if kit.polarity(device) == "n" else -1
     lines = [f"* {device} threshold mismatch, {samples} samples of each geometry",
-             f".lib {library(kit)} {process}_mm",
+             f".lib {spice.kit_library(kit.library)} {process}_mm",
              f".option seed={seed}",
              f".temp {temp}",
              f"Vg g 0 {sign * bias:g}", f"Vd d 0 {sign * bias:g}", "Vb b 0 0"]
@@ -191,15 +180,11 @@ def mismatch(kit, device, geometries, folder, samples=None, seed=None):
                           samples, seed)
 
 
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
 def build(kit, geometries, folder, jobs=None):
     """Every table of the kit for geometries ({device: [(w, l)]}), run in a pool."""
     for device in geometries:
         kit.polarity(device)
-    with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or spice.workers()) as pool:
         tables = [pool.submit(sweep, kit, device, process, temp, geometries[device], folder)
                   for device in geometries for process in kit.processes for temp in kit.temps]
 
