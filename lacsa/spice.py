@@ -2,6 +2,7 @@
 # spice.py    Batch ngspice runs in run folders of their own
 # ----------------------------------------------------------------------------
 
+import functools
 import os
 import re
 import shutil
@@ -37,12 +38,33 @@ def kit_library(relative="sky130A/libs.tech/combined/sky130.lib.spice"):
     return library
 
 
+@functools.lru_cache(maxsize=None)
+def kit_section(section, relative="sky130A/libs.tech/combined/sky130.lib.spice"):
+    """One section of the kit's model library as its own lines, with absolute includes.
+
+    ngspice answers a .lib reference by reading every section of the library,
+    which costs about 5 s a start against 0.3 s for the one section's lines.
+    """
+    library = kit_library(relative)
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif inside and words[:1] == [".endl"]:
+            return "\n".join(lines) + "\n"
+        elif inside:
+            included = re.match(r"(?i)^\.include\s+[\"']?([^\"'\s]+)", line)
+            lines.append(f".include {library.parent / included[1]}" if included else line)
+    raise SimulationError(f"{library}: no section {section} closed by .endl")
+
+
 def header(process, vdd, temp, params=None, seed=None):
     """Model section, temperature and parameters; a seed selects one mismatch sample."""
     if process not in PROCESSES:
         raise SimulationError(f"unknown process corner {process!r}")
     section = process + ("_mm" if seed is not None else "")
-    lines = [f".lib {kit_library()} {section}",
+    lines = [kit_section(section).rstrip("\n"),
              f".option seed={seed if seed is not None else 1}",
              f".temp {temp}",
              f".param vdd={vdd}"]

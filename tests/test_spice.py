@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -61,3 +62,17 @@ def test_values_skip_failed_measures():
     text = "delay_ps = 123.5\nmeas tran cross_a when v(x)=0.9 failed!\ncross_a = 0\n"
     assert spice.values(text) == {"delay_ps": 123.5}
     assert spice.failed_measures("Error: measure  cross_b  when(WHEN) : out of interval") == {"cross_b"}
+
+
+def test_kit_section_is_written_out_with_absolute_includes():
+    typical = spice.kit_section("tt")
+    assert ".param MC_MM_SWITCH=0" in typical and ".lib" not in typical and ".endl" not in typical
+    includes = [line.split()[1] for line in typical.splitlines() if line.startswith(".include")]
+    assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert any(path.endswith("continuous/models_fet.spice") for path in includes)
+    assert ".param MC_MM_SWITCH=1" in spice.kit_section("tt_mm")
+
+
+def test_a_section_the_kit_lacks_fails():
+    with pytest.raises(spice.SimulationError, match="no section xx"):
+        spice.kit_section("xx")

@@ -42,7 +42,7 @@ def sweep_deck(kit, device, process, temp, geometries):
     sign = 1 if kit.polarity(device) == "n" else -1
     vgs, vds = kit.vgs, kit.vds
     lines = [f"* {device} tables at {process} {temp} C",
-             f".lib {spice.kit_library(kit.library)} {process}",
+             spice.kit_section(process, kit.library),
              f".temp {temp}",
              "Vg g 0 0", "Vd d 0 0", "Vb b 0 0"]
     lines += [instance(kit, device, index, w, l) for index, (w, l) in enumerate(geometries)]
@@ -124,7 +124,7 @@ def mismatch_deck(kit, device, geometries, samples, seed):
     process, temp, bias = kit.mismatch
     sign = 1 if kit.polarity(device) == "n" else -1
     lines = [f"* {device} threshold mismatch, {samples} samples of each geometry",
-             f".lib {spice.kit_library(kit.library)} {process}_mm",
+             spice.kit_section(f"{process}_mm", kit.library),
              f".option seed={seed}",
              f".temp {temp}",
              f"Vg g 0 {sign * bias:g}", f"Vd d 0 {sign * bias:g}", "Vb b 0 0"]
