@@ -93,14 +93,19 @@ def pick(corners, names):
     return [corners[name] for name in names] if names else list(corners.values())
 
 
+def shift_of(polarity, pmos_shift):
+    """The full shift on a PMOS and chi's share of it on an NMOS."""
+    return pmos_shift if polarity == "p" else PBTI_RATIO * pmos_shift
+
+
 def shifts_for(devices, pmos_shift):
-    """{transistor name: dVth}: the full shift on every PMOS and chi's share of it on every NMOS."""
-    return {device.name: pmos_shift if device.polarity == "p" else PBTI_RATIO * pmos_shift for device in devices}
+    """{transistor name: dVth} of a netlist's transistors."""
+    return {device.name: shift_of(device.polarity, pmos_shift) for device in devices}
 
 
 def role_shifts(pmos_shift):
-    return {role: pmos_shift if kind.startswith("pfet") else PBTI_RATIO * pmos_shift
-            for role, kind in equations.FORM.devices.items()}
+    """{role: dVth} of the latch's devices."""
+    return {role: shift_of(circuit.POLARITY[kind], pmos_shift) for role, kind in equations.FORM.devices.items()}
 
 
 def deck(header, netlist_path, devices, shifts, sense=SENSE):

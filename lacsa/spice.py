@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
@@ -27,7 +28,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_library(relative="sky130A/libs.tech/combined/sky130.lib.spice"):
+def kit_library(relative=LIBRARY):
     """The model library at relative under PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -39,7 +40,7 @@ def kit_library(relative="sky130A/libs.tech/combined/sky130.lib.spice"):
 
 
 @functools.lru_cache(maxsize=None)
-def kit_section(section, relative="sky130A/libs.tech/combined/sky130.lib.spice"):
+def kit_section(section, relative=LIBRARY):
     """One section of the kit's model library as its own lines, with absolute includes.
 
     ngspice answers a .lib reference by reading every section of the library,

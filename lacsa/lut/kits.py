@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from .. import spice
+
 
 class LutError(ValueError):
     pass
@@ -38,10 +40,14 @@ class Kit:
             raise LutError(f"kit {self.name} has no device {device!r} (known: {known})")
         return self.devices[device]
 
+    def sign(self, device):
+        """+1 for an NMOS, -1 for a PMOS, whose tables hold magnitudes."""
+        return 1 if self.polarity(device) == "n" else -1
+
 
 SKY130 = Kit(
     name="sky130",
-    library="sky130A/libs.tech/combined/sky130.lib.spice",
+    library=spice.LIBRARY,
     prefix="sky130_fd_pr__",
     devices={"nfet_01v8": "n", "pfet_01v8": "p"},
     processes=("tt", "ss", "ff", "sf", "fs"),

@@ -39,7 +39,7 @@ def save_lines(vectors):
 
 def sweep_deck(kit, device, process, temp, geometries):
     """One session: every geometry on the same nodes, VGS and VDS swept at each VSB."""
-    sign = 1 if kit.polarity(device) == "n" else -1
+    sign = kit.sign(device)
     vgs, vds = kit.vgs, kit.vds
     lines = [f"* {device} tables at {process} {temp} C",
              spice.kit_section(process, kit.library),
@@ -84,7 +84,7 @@ def combine(raw, kit, device, index):
 def sweep(kit, device, process, temp, geometries, folder):
     """Runs one device at one process and temperature and writes its table."""
     geometries = sorted(set(geometries))
-    sign = 1 if kit.polarity(device) == "n" else -1
+    sign = kit.sign(device)
     run_folder = Path(folder) / "runs" / f"{device}_{process}_{temp}"
     spice.run(sweep_deck(kit, device, process, temp, geometries), run_folder, "sweep")
 
@@ -122,7 +122,7 @@ def sweep(kit, device, process, temp, geometries, folder):
 def mismatch_deck(kit, device, geometries, samples, seed):
     """Every geometry instanced samples times; each instance draws its own mismatch."""
     process, temp, bias = kit.mismatch
-    sign = 1 if kit.polarity(device) == "n" else -1
+    sign = kit.sign(device)
     lines = [f"* {device} threshold mismatch, {samples} samples of each geometry",
              spice.kit_section(f"{process}_mm", kit.library),
              f".option seed={seed}",
@@ -169,13 +169,20 @@ def write_mismatch(kit, device, geometries, folder, sigma, samples, seed):
     return path
 
 
-def mismatch(kit, device, geometries, folder, samples=None, seed=None):
-    """Writes the threshold sigma of every geometry, one run after another; returns its path."""
+def mismatch(kit, device, geometries, folder, samples=None, seed=None, pool=None):
+    """Writes the threshold sigma of every geometry and returns its path.
+
+    The runs go to pool when one is given, else one after another.
+    """
     geometries = sorted(set(geometries))
     samples = samples or kit.samples
     seed = kit.seed if seed is None else seed
-    found = [mismatch_run(kit, device, part, folder, samples, seed, number)
-             for number, part in enumerate(chunks(geometries, samples))]
+    runs = [(kit, device, part, folder, samples, seed, number)
+            for number, part in enumerate(chunks(geometries, samples))]
+    if pool is None:
+        found = [mismatch_run(*run) for run in runs]
+    else:
+        found = [future.result() for future in [pool.submit(mismatch_run, *run) for run in runs]]
     return write_mismatch(kit, device, geometries, folder, [value for part in found for value in part],
                           samples, seed)
 
@@ -188,14 +195,6 @@ def build(kit, geometries, folder, jobs=None):
         tables = [pool.submit(sweep, kit, device, process, temp, geometries[device], folder)
                   for device in geometries for process in kit.processes for temp in kit.temps]
 
-        # The mismatch runs join the same pool, one task a run.
-        samples = kit.samples
-        runs = {device: [pool.submit(mismatch_run, kit, device, part, folder, samples, kit.seed, number)
-                         for number, part in enumerate(chunks(sorted(set(found)), samples))]
-                for device, found in geometries.items()}
-        paths = [future.result() for future in tables]
-        for device, futures in runs.items():
-            sigma = [value for future in futures for value in future.result()]
-            paths.append(write_mismatch(kit, device, sorted(set(geometries[device])), folder, sigma,
-                                        samples, kit.seed))
-        return paths
+        # The mismatch runs queue behind the sweeps in the same pool.
+        mismatches = [mismatch(kit, device, found, folder, pool=pool) for device, found in geometries.items()]
+        return [future.result() for future in tables] + mismatches
