@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CELL        := latch_sa
 
-.PHONY: all netlist cells layout lut lut-sizing predict signoff test clean
+.PHONY: all netlist cells layout lut lut-sizing extract predict aged aged-schematic signoff test clean
 
 all: signoff
 
@@ -38,11 +38,11 @@ layout: $(VENV)/installed
 	$(PYTHON) -m lacsa layout --output build/gds/$(CELL).gds
 
 # ----------------------------------------------------------------------------
-# Device tables and the prediction check
+# Device tables, the prediction check and the aged bench
 # ----------------------------------------------------------------------------
 
 # lut-sizing sweeps the geometries of the committed sizing and of the bench's
-# drivers, which is what signoff's prediction check reads; lut sweeps every
+# drivers, which the prediction check and the aged bench read; lut sweeps every
 # length and width of the search as well.
 lut-sizing: $(VENV)/installed
 	$(PYTHON) -m lacsa.lut
@@ -50,16 +50,28 @@ lut-sizing: $(VENV)/installed
 lut: $(VENV)/installed
 	$(PYTHON) -m lacsa.lut --full
 
-# The check at every corner on the last extraction, outside signoff
-predict: lut-sizing layout
+# The prediction check and the aged bench at every corner on a fresh
+# extraction, outside signoff
+extract: layout
 	$(SIGNOFF) extract signoff/$(CELL).toml --out build/extract-log
+
+predict: lut-sizing extract
 	$(PYTHON) -m lacsa.predict --netlist build/extracted/$(CELL).spice
+
+aged: lut-sizing extract
+	$(PYTHON) -m lacsa.aging --netlist build/extracted/$(CELL).spice
+
+# The aged-delay test: on the committed schematic at every corner, the
+# worse-polarity delay must never shorten with aging, and the estimate must
+# stay within 35 % of every aged run.
+aged-schematic: lut-sizing
+	$(PYTHON) -m lacsa.aging --netlist cells/$(CELL).spice --folder build/aged-schematic
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: netlist layout lut-sizing
+signoff: netlist layout lut-sizing aged-schematic
 	PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/$(CELL).toml
 
 test: $(VENV)/installed

@@ -11,21 +11,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import circuit, lut, spice
-from .aging import shift
+from .aging import delays
+from .aging.model import AgingError, Model
 from .equations import EstimateError
 from .equations import latch_sa as equations
 
 LIMIT_PCT   = 35.0
 LIMITS      = "signoff/latch_sa.limits.toml"
-SENSE       = "benches/sense.sp"
+SENSE       = delays.SENSE
 STIMULUS    = "benches/stimulus.sp"
-INSTANCES   = ("xdut_a", "xdut_b")
-PBTI_RATIO  = 0.5     # chi of PBTI over chi of NBTI, equation 3 of the reference
-MEASURED    = "* measured cycle"
-ENERGY      = "* energy"
-FULL_CYCLE  = "tran 1p $&t_end"
-TO_SAE_FALL = "tran 1p $&t_fall"
-AGED_MARKER = "lacsa.predict aged run"
 
 
 class CheckError(RuntimeError):
@@ -94,8 +88,8 @@ def pick(corners, names):
 
 
 def shift_of(polarity, pmos_shift):
-    """The full shift on a PMOS and chi's share of it on an NMOS."""
-    return pmos_shift if polarity == "p" else PBTI_RATIO * pmos_shift
+    """The full-stress shift of the aging model calibrated to pmos_shift on a PMOS."""
+    return Model.calibrated(pmos_shift).full_stress(polarity)
 
 
 def shifts_for(devices, pmos_shift):
@@ -108,50 +102,11 @@ def role_shifts(pmos_shift):
     return {role: shift_of(circuit.POLARITY[kind], pmos_shift) for role, kind in equations.FORM.devices.items()}
 
 
-def deck(header, netlist_path, devices, shifts, sense=SENSE):
-    """The sense bench's trim and delay measure, run fresh and then with every gate source set.
-
-    Only the delays are read, so each measured cycle stops when SAE falls and
-    the bench's energy section is left out. Both runs share one session.
-    """
-    body = spice.bench_body(sense)
-    start, end = body.find(".control"), body.find(".endc")
-    measured = body.find(MEASURED, start)
-    energy = body.find(ENERGY, measured)
-    if start < 0 or end < 0 or measured < 0 or not start < measured < end:
-        raise CheckError(f"{sense}: no '{MEASURED}' section inside its control block")
-    if energy < 0 or energy > end:
-        raise CheckError(f"{sense}: no '{ENERGY}' section after its measured cycle")
-    cycle = body[measured:energy]
-    if cycle.count(FULL_CYCLE) != 1:
-        raise CheckError(f"{sense}: the measured cycle has no single '{FULL_CYCLE}'")
-    cycle = cycle.replace(FULL_CYCLE, TO_SAE_FALL) + "print delay_a delay_b\n"
-    alters = "\n".join(shift.alter_lines(devices, shifts, INSTANCES))
-    control = body[:measured] + cycle + f"echo {AGED_MARKER}\n{alters}\n" + cycle + body[end:]
-    return f"* predicted delay check\n{header}.include {Path(netlist_path).resolve()}\n{control}\n.end\n"
-
-
-def delays(text, where):
-    found = spice.values(text)
-    missing = [name for name in ("delay_a", "delay_b") if name not in found]
-    if missing:
-        raise CheckError(f"{where}: the sense bench printed no {missing[0]}")
-    return found["delay_a"], found["delay_b"]
-
-
 def simulate(header, netlist_text, folder, pmos_shift, sense=SENSE):
     """(fresh, aged) worse-polarity delays (s) from one ngspice session."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    sourced, devices = shift.with_gate_sources(netlist_text)
-    netlist_path = folder / "shifted.spice"
-    netlist_path.write_text(sourced)
-    text = spice.run(deck(header, netlist_path, devices, shifts_for(devices, pmos_shift), sense),
-                     folder, "predict", may_fail=["cross_a", "cross_b"])
-    if text.count(AGED_MARKER) != 1:
-        raise CheckError(f"{folder}: the aged run never started")
-    fresh, aged = text.split(AGED_MARKER)
-    return max(delays(fresh, f"{folder} fresh")), max(delays(aged, f"{folder} aged"))
+    found = delays.simulate(header, netlist_text, folder,
+                            {"aged": lambda devices: shifts_for(devices, pmos_shift)}, sense)
+    return max(found[delays.FRESH]), max(found["aged"])
 
 
 def check_corner(corner, netlist_text, header, folder, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
@@ -260,7 +215,8 @@ def main(argv=None):
             raise CheckError("no --netlist, and not run by signoff")
         else:
             results = run_corners(arguments)
-    except (CheckError, EstimateError, lut.LutError, circuit.NetlistError, spice.SimulationError) as error:
+    except (CheckError, AgingError, EstimateError, lut.LutError, circuit.NetlistError,
+            spice.SimulationError) as error:
         print(f"lacsa.predict: {error}", file=sys.stderr)
         return 1
     misses = [result.corner for result in results if not result.met]

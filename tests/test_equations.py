@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_equations.py    Alpha-power fit, latch estimate and equation 4
+# test_equations.py    Alpha-power fit, latch estimate and aged delay
 # ----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lacsa import circuit, lut
+from lacsa import circuit, lut, spice
+from lacsa.aging import delays
 from lacsa.equations import EstimateError
 from lacsa.equations import alpha
 from lacsa.equations import latch_sa as equations
@@ -87,14 +88,15 @@ def estimate_of(first, second):
 A = equations.Polarity("a", 200e-12, {}, {"Mbottom": 0.1, "Mdown": 0.3, "MoutbP": 0.6})
 B = equations.Polarity("b", 210e-12, {}, {"Mbottom": 0.2, "MdownBar": 0.4, "MoutP": 0.4})
 SHIFTS = {"Mbottom": 0.015, "Mdown": 0.015, "MdownBar": 0.015, "MoutbP": 0.030, "MoutP": 0.030}
+PAIRED = {**SHIFTS, "Mpass": 0.020, "MpassBar": 0.020, "Mup": 0.025, "MupBar": 0.025}
 
 
-def test_increase_weights_each_term_by_its_share():
+def test_equation_4_weights_each_term_by_its_share():
     hand_b = (0.2 * 1.2 * 0.015 / 1.1) + (0.4 * 1.5 * 0.015 / 1.15) + (0.4 * 1.7 * 0.030 / 1.0)
     hand_a = (0.1 * 1.2 * 0.015 / 1.1) + (0.3 * 1.5 * 0.015 / 1.15) + (0.6 * 1.7 * 0.030 / 1.0)
     estimate = estimate_of(A, B)
-    assert equations.increase(estimate, SHIFTS) == pytest.approx(hand_b, rel=1e-12)
-    assert equations.increase(estimate, SHIFTS, "a") == pytest.approx(hand_a, rel=1e-12)
+    assert equations.equation_4(estimate, SHIFTS) == pytest.approx(hand_b, rel=1e-12)
+    assert equations.equation_4(estimate, SHIFTS, "a") == pytest.approx(hand_a, rel=1e-12)
 
 
 def test_worse_polarity_is_picked_in_either_order():
@@ -105,16 +107,70 @@ def test_worse_polarity_is_picked_in_either_order():
     assert estimate_of(B, slower_a).worse.name == "a"
 
 
-def test_increase_needs_a_shift_for_every_device_on_the_path():
+def test_equation_4_needs_a_shift_for_every_device_on_the_path():
     shifts = dict(SHIFTS)
     del shifts["MoutP"]
     with pytest.raises(EstimateError, match="no threshold shift for MoutP"):
+        equations.equation_4(estimate_of(A, B), shifts)
+
+
+def test_increase_of_pairs_aged_alike_is_equation_4_without_a_run():
+    # estimate_of keeps no inputs, so a transient would fail.
+    estimate = estimate_of(A, B)
+    assert estimate.inputs == ()
+    for polarity in (None, "a", "b"):
+        assert equations.increase(estimate, PAIRED, polarity) == equations.equation_4(estimate, PAIRED, polarity)
+
+
+@pytest.mark.parametrize("role", ["MpassBar", "Mup"])
+def test_increase_needs_a_shift_for_every_latch_pair(role):
+    shifts = dict(PAIRED)
+    del shifts[role]
+    with pytest.raises(EstimateError, match=f"no threshold shift for {role}$"):
         equations.increase(estimate_of(A, B), shifts)
 
 
 def test_a_threshold_above_the_supply_is_refused():
     with pytest.raises(EstimateError, match="at or above VDD"):
         equations.term(fit_of(1.3, 1.9), 0.03, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Common mode and shifted thresholds
+# ----------------------------------------------------------------------------
+
+def test_common_mode_takes_each_latch_pair_to_its_mean():
+    shifts = {"Mpass": 0.010, "MpassBar": 0.004, "Mup": 0.020, "MupBar": 0.020, "Mdown": 0.0076,
+              "MdownBar": 0.0, "Mbottom": 0.015, "Mtop": 0.030, "MoutP": 0.030, "MoutN": 0.005}
+    hand = {"Mpass": 0.007, "MpassBar": 0.007, "Mup": 0.020, "MupBar": 0.020, "Mdown": 0.0038,
+            "MdownBar": 0.0038, "Mbottom": 0.015, "Mtop": 0.030, "MoutP": 0.030, "MoutN": 0.005}
+    given_shifts = dict(shifts)
+    swapped = dict(shifts)
+    for first, second in equations.LATCH_PAIRS:
+        swapped[first], swapped[second] = shifts[second], shifts[first]
+
+    for given in (shifts, swapped):
+        found = equations.common_mode(given)
+        assert found.keys() == hand.keys()
+        assert all(found[role] == pytest.approx(hand[role], abs=1e-15) for role in hand)
+    assert equations.common_mode(shifts) == equations.common_mode(swapped)
+
+    # Roles outside the pairs pass through, and the given map is left alone.
+    for role in ("Mbottom", "Mtop", "MoutP", "MoutN"):
+        assert equations.common_mode(shifts)[role] == shifts[role]
+    assert shifts == given_shifts
+
+
+def test_shifted_moves_the_threshold_at_every_vsb():
+    fitted = alpha.Fit(alpha=1.5, k=1e-4, vt=0.65, vd0=0.5, vdd=1.8, body=((0.0, 0.65), (0.4, 0.72), (0.8, 0.78)))
+    moved = equations.shifted(fitted, 0.0076)
+    assert moved.vt == pytest.approx(0.65 + 0.0076, abs=1e-15)
+    assert len(moved.body) == len(fitted.body)
+    for (vsb, vt), (moved_vsb, moved_vt) in zip(fitted.body, moved.body):
+        assert moved_vsb == vsb
+        assert moved_vt == pytest.approx(vt + 0.0076, abs=1e-15)
+    assert (moved.alpha, moved.k, moved.vd0, moved.vdd) == (fitted.alpha, fitted.k, fitted.vd0, fitted.vdd)
+    assert moved.threshold(0.6) == pytest.approx(fitted.threshold(0.6) + 0.0076, abs=1e-12)
 
 
 # ----------------------------------------------------------------------------
@@ -164,9 +220,20 @@ def test_stimulus_is_read_from_the_bench(tmp_path):
 # Estimate on the schematic
 # ----------------------------------------------------------------------------
 
-def test_estimate_of_the_schematic(lut_folder):
+@pytest.fixture(scope="module")
+def schematic(lut_folder):
+    """The estimate of the committed schematic at tt, 1.8 V and 27 C."""
     latch = equations.Latch.read(SCHEMATIC.read_text())
-    estimate = equations.estimate(latch, TT, equations.Stimulus.read(), equations.Tables(TT, lut_folder))
+    return equations.estimate(latch, TT, equations.Stimulus.read(), equations.Tables(TT, lut_folder))
+
+
+def pair_shifts(**given):
+    """{role: dVth} of the three latch pairs, 0 V unless given."""
+    return {role: given.get(role, 0.0) for pair in equations.LATCH_PAIRS for role in pair}
+
+
+def test_estimate_of_the_schematic(schematic):
+    estimate = schematic
     for polarity in estimate.polarities.values():
         assert sum(polarity.phases.values()) == pytest.approx(polarity.delay)
         assert sum(polarity.shares.values()) == pytest.approx(1.0)
@@ -183,3 +250,50 @@ def test_estimate_fails_for_a_corner_without_tables(lut_folder):
     cold = equations.Conditions("ss", 1.62, -40, 0.1, 5e-15, 50e-15)
     with pytest.raises(lut.LutError, match="no table"):
         equations.estimate(latch, cold, equations.Stimulus.read(), equations.Tables(cold, lut_folder))
+
+
+# ----------------------------------------------------------------------------
+# Aged offset on the schematic
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slowed, sped, role", [("a", "b", "Mdown"), ("b", "a", "MdownBar")])
+def test_one_aged_pull_down_slows_its_own_polarity_and_speeds_the_other(schematic, slowed, sped, role):
+    shifts = pair_shifts(**{role: 0.0076})
+    assert equations.aged_offset(schematic, shifts, slowed) > 0
+    assert equations.aged_offset(schematic, shifts, sped) < 0
+
+
+def test_aged_offset_mirrors_between_the_pull_downs(schematic):
+    down = pair_shifts(Mdown=0.0076)
+    down_bar = pair_shifts(MdownBar=0.0076)
+    for first, second in (("a", "b"), ("b", "a")):
+        assert equations.aged_offset(schematic, down, first) == equations.aged_offset(schematic, down_bar, second)
+
+
+def test_a_pair_difference_under_a_tenth_of_a_millivolt_costs_nothing(schematic):
+    for role in ("Mdown", "MdownBar", "Mpass", "MupBar"):
+        shifts = pair_shifts(**{role: 0.09e-3})
+        assert equations.aged_offset(schematic, shifts, "a") == 0.0
+        assert equations.aged_offset(schematic, shifts, "b") == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Aged offset against ngspice
+# ----------------------------------------------------------------------------
+
+def test_aged_offset_follows_ngspice_on_the_schematic(schematic, tmp_path):
+    # At tt ngspice reads +1.69 % for a and -1.47 % for b, the estimate +1.27 %
+    # and -1.19 %, so the ratios are 0.75 and 0.81. The whole difference on
+    # each side, in place of half, would read 1.64 and 1.50.
+    text = SCHEMATIC.read_text()
+    names = [device.name for device in circuit.transistors(circuit.subcircuit(text, "latch_sa"))]
+    split = {"XMdown": 0.0038, "XMdownBar": -0.0038}
+    header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})
+    found = delays.simulate(header, text, tmp_path, {"diff": {name: split.get(name, 0.0) for name in names}})
+
+    simulated = {name: found["diff"][index] / found["fresh"][index] - 1 for index, name in enumerate("ab")}
+    assert simulated["a"] > 0 > simulated["b"]
+    shifts = pair_shifts(Mdown=0.0038, MdownBar=-0.0038)
+    for name in "ab":
+        estimated = equations.aged_offset(schematic, shifts, name)
+        assert 0.6 < estimated / simulated[name] < 1.4, (name, estimated, simulated[name])

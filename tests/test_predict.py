@@ -90,26 +90,6 @@ def test_truncated_table_fails(tmp_path, lut_folder, capsys):
     assert "not a readable table" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("* measured cycle", "* cycle", "no '\\* measured cycle' section"),
-    ("* energy", "* charge", "no '\\* energy' section"),
-    ("tran 1p $&t_end", "tran 1p 4.8n", "no single 'tran 1p"),
-])
-def test_a_sense_bench_of_another_shape_fails(tmp_path, old, new, message):
-    bench = tmp_path / "sense.sp"
-    bench.write_text(Path("benches/sense.sp").read_text().replace(old, new))
-    with pytest.raises(predict.CheckError, match=message):
-        predict.deck("", SCHEMATIC, [], {}, bench)
-
-
-def test_deck_runs_the_measured_cycle_fresh_and_aged_to_sae_fall():
-    text = predict.deck("", SCHEMATIC, [], {})
-    fresh, aged = text.split(predict.AGED_MARKER)
-    for part in (fresh, aged):
-        assert part.count("tran 1p $&t_fall") == 1 and "integ" not in part.split("* measured cycle")[-1]
-    assert text.count("tran 1p $&t_end") == 0 and text.count(".endc") == 1
-
-
 def test_a_failed_simulation_fails(tmp_path):
     broken = Path(SCHEMATIC).read_text().replace(".ends latch_sa", "Xmissing S SB nosuchcell\n.ends latch_sa")
     header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})

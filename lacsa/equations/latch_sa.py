@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy
@@ -33,6 +33,11 @@ SIDES = {
 
 STEP   = 0.1e-12    # s, explicit Euler step
 WINDOW = 1000e-12   # s after SAE 50 %, as the sense bench allows
+
+# Matched pairs whose drains are the latch nodes, so that a difference of
+# their thresholds offsets the decision
+LATCH_PAIRS = (("Mpass", "MpassBar"), ("Mup", "MupBar"), ("Mdown", "MdownBar"))
+UNEQUAL     = 0.1e-3   # V, the least pair difference that is simulated
 
 
 @dataclass(frozen=True)
@@ -115,6 +120,7 @@ class Estimate:
     conditions: Conditions
     polarities: dict
     fits:       dict = field(repr=False)
+    inputs:     tuple = field(repr=False, default=())   # latch, stimulus and tables, for reruns
 
     @property
     def worse(self):
@@ -338,7 +344,7 @@ def estimate(latch, conditions, stimulus, tables):
                   side["down_lo"]: (phases["common"] / 2 + phases["regeneration"]) / delay,
                   side["outp_lo"]: phases["output"] / delay}
         polarities[name] = Polarity(name=name, delay=delay, phases=phases, shares=shares)
-    return Estimate(conditions=conditions, polarities=polarities, fits=fitted)
+    return Estimate(conditions=conditions, polarities=polarities, fits=fitted, inputs=(latch, stimulus, tables))
 
 
 def term(fitted, shift, vdd):
@@ -349,8 +355,8 @@ def term(fitted, shift, vdd):
     return fitted.alpha * shift / overdrive
 
 
-def increase(estimate, shifts, polarity=None):
-    """Relative delay increase of a polarity (the worse by default) for {role: dVth}.
+def equation_4(estimate, shifts, polarity=None):
+    """Relative delay increase of a polarity (the worse by default) for {role: dVth}, by equation 4.
 
     Each device on the critical path adds its equation-4 term weighted by its
     share of the delay; devices off the path add nothing.
@@ -361,3 +367,52 @@ def increase(estimate, shifts, polarity=None):
         raise EstimateError(f"no threshold shift for {missing[0]}")
     return sum(share * term(estimate.fits[role], shifts[role], estimate.conditions.vdd)
                for role, share in chosen.shares.items())
+
+
+def shifted(fitted, volts):
+    """A fitted device with its threshold raised by volts at every VSB."""
+    return replace(fitted, vt=fitted.vt + volts, body=tuple((vsb, vt + volts) for vsb, vt in fitted.body))
+
+
+def common_mode(shifts):
+    """{role: dVth} with each latch pair at the mean of its two shifts."""
+    found = dict(shifts)
+    for first, second in LATCH_PAIRS:
+        if first in shifts and second in shifts:
+            found[first] = found[second] = (shifts[first] + shifts[second]) / 2
+    return found
+
+
+def aged_offset(estimate, shifts, polarity=None):
+    """Relative delay change of a polarity from the latch pairs' shift differences.
+
+    Half of each pair's difference is added to one threshold and taken from
+    the other, and the polarity's transient is run again. Pairs aged alike
+    give 0 without a run.
+    """
+    chosen = estimate.polarities[polarity] if polarity else estimate.worse
+    halves = {}
+    for first, second in LATCH_PAIRS:
+        if first not in shifts or second not in shifts:
+            raise EstimateError(f"no threshold shift for {first if first not in shifts else second}")
+        half = (shifts[first] - shifts[second]) / 2
+        if abs(2 * half) >= UNEQUAL:
+            halves.update({first: half, second: -half})
+    if not halves:
+        return 0.0
+    if not estimate.inputs:
+        raise EstimateError("the estimate keeps no inputs to run again")
+    latch, stimulus, tables = estimate.inputs
+    fitted = {role: shifted(device, halves[role]) if role in halves else device
+              for role, device in estimate.fits.items()}
+    events = transient(latch, estimate.conditions, stimulus, tables, fitted, chosen.name)
+    return (events["out"] - events["sae"]) / chosen.delay - 1
+
+
+def increase(estimate, shifts, polarity=None):
+    """Relative delay increase of a polarity (the worse by default) for {role: dVth}.
+
+    Equation 4 takes each latch pair at its mean shift, and the aged offset
+    adds what the pairs' differences cost or save.
+    """
+    return equation_4(estimate, common_mode(shifts), polarity) + aged_offset(estimate, shifts, polarity)

@@ -1,0 +1,171 @@
+# ----------------------------------------------------------------------------
+# bench.py    Aged bench: workload aging and the delay it costs
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import circuit, topology
+from ..equations import latch_sa as equations
+from . import delays, workload
+from .model import LIFETIME, AgingError, Model
+
+FULL         = "full"
+POLARITIES   = ("a", "b")
+LIMIT_PCT    = 35.0     # equation 4 against ngspice
+FORM         = topology.find("latch_sa")
+
+
+@dataclass(frozen=True)
+class Run:
+    name:      str
+    fresh:     tuple    # (a, b) delays, s
+    aged:      tuple
+    shifts:    dict     # transistor name: dVth (V)
+    predicted: dict     # polarity: equation 4's relative increase
+
+    def increase(self, polarity):
+        index = POLARITIES.index(polarity)
+        return 100 * (self.aged[index] / self.fresh[index] - 1)
+
+    @property
+    def slowest(self):
+        """The polarity that slows the most; a on a tie."""
+        return max(POLARITIES, key=self.increase)
+
+    @property
+    def worse_increase(self):
+        """Increase of the worse-polarity delay, as row 1 takes it, in %."""
+        return 100 * (max(self.aged) / max(self.fresh) - 1)
+
+    @property
+    def prediction_error(self):
+        """The estimate against ngspice for the polarity that slows the most, in %.
+
+        None when ngspice shows no increase, as an error can't be judged then.
+        """
+        simulated = self.increase(self.slowest)
+        if not simulated > 0:
+            return None
+        return 100 * abs(100 * self.predicted[self.slowest] - simulated) / simulated
+
+
+@dataclass(frozen=True)
+class Aged:
+    corner:  str
+    model:   Model
+    runs:    tuple      # Run, the workloads and then the full-stress run
+    roles:   dict       # transistor name: role
+
+    @property
+    def delay_increase(self):
+        """Largest increase of one polarity against the same polarity fresh, over every run (row 6)."""
+        return max(run.increase(polarity) for run in self.runs for polarity in POLARITIES)
+
+    @property
+    def min_increase(self):
+        """Least increase of the worse-polarity delay over every run (row 6c)."""
+        return min(run.worse_increase for run in self.runs)
+
+    @property
+    def prediction_error(self):
+        """Worst error of the estimate over every run, None when a run can't be judged."""
+        errors = [run.prediction_error for run in self.runs]
+        return None if None in errors else max(errors)
+
+    def most_aged(self, polarity):
+        """(shift, transistor, workload) of the device of that polarity shifted most by a workload."""
+        found = None
+        for run in self.runs:
+            if run.name == FULL:
+                continue
+            for name, volts in run.shifts.items():
+                if self.roles.get(name, (None, None))[1] == polarity and (found is None or volts > found[0]):
+                    found = (volts, name, run.name)
+        if found is None:
+            raise AgingError(f"no workload shifted a device of polarity {polarity!r}")
+        return found
+
+
+def roles(netlist_text):
+    """{transistor name: (role, polarity)} of the latch, dummies as (None, polarity)."""
+    devices = circuit.transistors(circuit.subcircuit(netlist_text, FORM.name))
+    assigned = topology.assign(FORM, devices)
+    found = {device.name: (None, device.polarity) for device in devices}
+    for role, fingers in assigned.items():
+        for device in fingers:
+            found[device.name] = (role, device.polarity)
+    return found
+
+
+def role_shifts(shifts, names):
+    """{role: dVth} with each role's fingers averaged."""
+    grouped = {}
+    for name, volts in shifts.items():
+        role = names[name][0]
+        if role is not None:
+            grouped.setdefault(role, []).append(volts)
+    return {role: sum(values) / len(values) for role, values in grouped.items()}
+
+
+def measure(corner, netlist_path, header, folder, estimate, lifetime=LIFETIME, workloads=workload.WORKLOADS,
+            sense=delays.SENSE, workload_deck=workload.DECK):
+    """The aged bench at one corner (predict.Corner), on the netlist at netlist_path."""
+    try:
+        model = Model.calibrated(float(corner.params["dvth_nbti_eol"]), lifetime)
+    except KeyError:
+        raise AgingError(f"corner {corner.name} gives no dvth_nbti_eol") from None
+    except (TypeError, ValueError):
+        raise AgingError(f"corner {corner.name}: dvth_nbti_eol {corner.params['dvth_nbti_eol']!r} "
+                         "is not a number") from None
+    netlist_text = Path(netlist_path).read_text()
+    names = roles(netlist_text)
+    folder = Path(folder)
+
+    shift_maps = {}
+    for load in workloads:
+        gammas = workload.run(header, netlist_path, load, folder / load.name, corner.vdd, workload_deck)
+        shift_maps[load.name] = {name: model.shift(names[name][1], gamma) for name, gamma in gammas.items()}
+    shift_maps[FULL] = {name: model.full_stress(polarity) for name, (_, polarity) in names.items()}
+
+    found = delays.simulate(header, netlist_text, folder / "delays", shift_maps, sense)
+    runs = []
+    for name, shifts in shift_maps.items():
+        by_role = role_shifts(shifts, names)
+        predicted = {polarity: equations.increase(estimate, by_role, polarity) for polarity in POLARITIES}
+        runs.append(Run(name, found[delays.FRESH], found[name], shifts, predicted))
+    return Aged(corner.name, model, tuple(runs), names)
+
+
+def figures(aged):
+    """(name, value) of every printed figure; the prediction error is left out when it can't be judged."""
+    pmos, nmos = aged.most_aged("p"), aged.most_aged("n")
+    lines = [("delay_increase_pct", aged.delay_increase), ("min_increase_pct", aged.min_increase),
+             ("eol_pmos_mv", 1e3 * aged.model.full_stress("p")), ("eol_nmos_mv", 1e3 * aged.model.full_stress("n")),
+             ("applied_pmos_mv", 1e3 * pmos[0]), ("applied_nmos_mv", 1e3 * nmos[0])]
+    if aged.prediction_error is not None:
+        lines.append(("prediction_error_pct", aged.prediction_error))
+    fresh = aged.runs[0].fresh
+    lines += [("fresh_a_ps", 1e12 * fresh[0]), ("fresh_b_ps", 1e12 * fresh[1])]
+    for run in aged.runs:
+        lines += [(f"increase_{run.name}_{polarity}_pct", run.increase(polarity)) for polarity in POLARITIES]
+        lines.append((f"predicted_{run.name}_pct", 100 * run.predicted[run.slowest]))
+    return lines
+
+
+def table(aged):
+    """The runs of one corner, and the most aged device of each type."""
+    lines = [f"{aged.corner}: fresh delays {1e12 * aged.runs[0].fresh[0]:.1f} ps (a) and "
+             f"{1e12 * aged.runs[0].fresh[1]:.1f} ps (b)",
+             f"{'run':<10} {'aged a ps':>9} {'aged b ps':>9} {'a %':>6} {'b %':>6} {'worse %':>7} "
+             f"{'eq. 4 %':>7} {'error %':>7}"]
+    for run in aged.runs:
+        error = "-" if run.prediction_error is None else f"{run.prediction_error:.1f}"
+        lines.append(f"{run.name:<10} {1e12 * run.aged[0]:>9.1f} {1e12 * run.aged[1]:>9.1f} "
+                     f"{run.increase('a'):>6.2f} {run.increase('b'):>6.2f} {run.worse_increase:>7.2f} "
+                     f"{100 * run.predicted[run.slowest]:>7.2f} {error:>7}")
+    for polarity, kind in (("p", "PMOS"), ("n", "NMOS")):
+        volts, name, load = aged.most_aged(polarity)
+        role = aged.roles[name][0] or "dummy"
+        lines.append(f"most aged {kind}: {name} ({role}) {1e3 * volts:.2f} mV in {load}")
+    return "\n".join(lines)
