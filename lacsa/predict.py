@@ -109,18 +109,24 @@ def simulate(header, netlist_text, folder, pmos_shift, sense=SENSE):
     return max(found[delays.FRESH]), max(found["aged"])
 
 
-def check_corner(corner, netlist_text, header, folder, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
+def estimate_at(corner, netlist_text, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
+    """The estimate of a netlist at a corner of the limits file."""
     params = corner.params
     try:
         conditions = equations.Conditions(corner.process, corner.vdd, corner.temp,
                                           float(params["dvbl"]), float(params["cload"]), float(params["cbl"]))
-        pmos_shift = float(params["dvth_nbti_eol"])
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"corner {corner.name} lacks a condition ({error})") from None
+    return equations.estimate(equations.Latch.read(netlist_text), conditions,
+                              equations.Stimulus.read(sense, stimulus), equations.Tables(conditions, lut_folder, kit))
 
-    latch = equations.Latch.read(netlist_text)
-    estimate = equations.estimate(latch, conditions, equations.Stimulus.read(sense, stimulus),
-                                  equations.Tables(conditions, lut_folder, kit))
+
+def check_corner(corner, netlist_text, header, folder, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
+    try:
+        pmos_shift = float(corner.params["dvth_nbti_eol"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise CheckError(f"corner {corner.name} lacks a condition ({error})") from None
+    estimate = estimate_at(corner, netlist_text, lut_folder, kit, sense, stimulus)
     predicted = estimate.worse.delay
     predicted_increase = equations.increase(estimate, role_shifts(pmos_shift))
 
@@ -154,8 +160,8 @@ def table(results):
     return "\n".join(lines)
 
 
-def run_signoff(arguments):
-    """One corner of a signoff command bench, from the SIGNOFF_ variables."""
+def signoff_corner(netlist=None):
+    """(corner, header, netlist path, run folder) of a signoff command bench, from the SIGNOFF_ variables."""
     environment = os.environ
     try:
         corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
@@ -163,14 +169,31 @@ def run_signoff(arguments):
                         {key: environment[f"SIGNOFF_{key.upper()}"]
                          for key in ("dvbl", "cload", "cbl", "dvth_nbti_eol")})
         header_path = Path(environment["SIGNOFF_HEADER"])
-        netlist = environment["SIGNOFF_NETLIST"]
+        netlist = netlist or environment["SIGNOFF_NETLIST"]
         folder = Path(environment["SIGNOFF_DIR"])
     except (KeyError, ValueError) as error:
         raise CheckError(f"signoff did not set {error}") from None
     if not header_path.is_file():
         raise CheckError(f"{header_path}: no header")
-    result = check_corner(corner, read_netlist(netlist), f".include {header_path}\n", folder, arguments.lut,
-                          arguments.kit)
+    return corner, f".include {header_path}\n", netlist, folder
+
+
+def add_arguments(parser, folder):
+    """The options that the prediction check and the aged bench share."""
+    parser.add_argument("--netlist", help="latch_sa netlist, schematic or extracted "
+                                          "(default: $SIGNOFF_NETLIST at $SIGNOFF_CORNER under signoff)")
+    parser.add_argument("--corner", action="append", help="corner of the limits file (default: every corner)")
+    parser.add_argument("--limits", default=LIMITS, help="limits file of the corners (default: %(default)s)")
+    parser.add_argument("--lut", default=str(lut.FOLDER), help="device tables (default: %(default)s)")
+    parser.add_argument("--kit", default="sky130", help="kit of the tables (default: %(default)s)")
+    parser.add_argument("--folder", default=folder, help="run folders (default: %(default)s)")
+    parser.add_argument("--jobs", type=int, help="corners at once (default: the cores this process may use)")
+
+
+def run_signoff(arguments):
+    """One corner of a signoff command bench."""
+    corner, header, netlist, folder = signoff_corner()
+    result = check_corner(corner, read_netlist(netlist), header, folder, arguments.lut, arguments.kit)
     print(table([result]))
     for name, value in (("fresh_error_pct", result.fresh_error), ("aged_error_pct", result.aged_error),
                         ("simulated_ps", result.simulated_ps), ("predicted_ps", result.predicted_ps),
@@ -198,14 +221,7 @@ def run_corners(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lacsa.predict",
                                      description="hold the estimated sensing delay and equation 4 to ngspice")
-    parser.add_argument("--netlist", help="latch_sa netlist, schematic or extracted "
-                                          "(default: $SIGNOFF_NETLIST at $SIGNOFF_CORNER under signoff)")
-    parser.add_argument("--corner", action="append", help="corner of the limits file (default: every corner)")
-    parser.add_argument("--limits", default=LIMITS, help="limits file of the corners (default: %(default)s)")
-    parser.add_argument("--lut", default=str(lut.FOLDER), help="device tables (default: %(default)s)")
-    parser.add_argument("--kit", default="sky130", help="kit of the tables (default: %(default)s)")
-    parser.add_argument("--folder", default="build/predict", help="run folders (default: %(default)s)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
+    add_arguments(parser, "build/predict")
     arguments = parser.parse_args(argv)
 
     try:

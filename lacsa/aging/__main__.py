@@ -10,7 +10,6 @@ from pathlib import Path
 
 from .. import circuit, lut, predict, spice, topology
 from ..equations import EstimateError
-from ..equations import latch_sa as equations
 from . import bench
 from .model import LIFETIME, YEAR, AgingError
 
@@ -18,41 +17,17 @@ ERRORS = (AgingError, predict.CheckError, EstimateError, lut.LutError, circuit.N
           spice.SimulationError)
 
 
-def estimate(corner, netlist_text, lut_folder, kit):
-    params = corner.params
-    try:
-        conditions = equations.Conditions(corner.process, corner.vdd, corner.temp,
-                                          float(params["dvbl"]), float(params["cload"]), float(params["cbl"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise AgingError(f"corner {corner.name} lacks a condition ({error})") from None
-    return equations.estimate(equations.Latch.read(netlist_text), conditions,
-                              equations.Stimulus.read(predict.SENSE, predict.STIMULUS),
-                              equations.Tables(conditions, lut_folder, kit))
-
-
 def run_corner(corner, netlist_path, header, folder, arguments):
     netlist_text = predict.read_netlist(netlist_path)
     return bench.measure(corner, netlist_path, header, folder,
-                         estimate(corner, netlist_text, arguments.lut, arguments.kit),
+                         predict.estimate_at(corner, netlist_text, arguments.lut, arguments.kit),
                          arguments.lifetime * YEAR)
 
 
 def run_signoff(arguments):
-    """One corner of the signoff command bench, from the SIGNOFF_ variables."""
-    environment = os.environ
-    try:
-        corner = predict.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
-                                float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
-                                {key: environment[f"SIGNOFF_{key.upper()}"]
-                                 for key in ("dvbl", "cload", "cbl", "dvth_nbti_eol")})
-        header_path = Path(environment["SIGNOFF_HEADER"])
-        netlist = arguments.netlist or environment["SIGNOFF_NETLIST"]
-        folder = Path(environment["SIGNOFF_DIR"])
-    except (KeyError, ValueError) as error:
-        raise AgingError(f"signoff did not set {error}") from None
-    if not header_path.is_file():
-        raise AgingError(f"{header_path}: no header")
-    aged = run_corner(corner, netlist, f".include {header_path}\n", folder, arguments)
+    """One corner of the signoff command bench."""
+    corner, header, netlist, folder = predict.signoff_corner(arguments.netlist)
+    aged = run_corner(corner, netlist, header, folder, arguments)
     print(bench.table(aged))
     for name, value in bench.figures(aged):
         print(f"{name} = {value:.6g}")
@@ -84,16 +59,9 @@ def run_corners(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lacsa.aging",
                                      description="age latch_sa under its workloads and measure the delay it costs")
-    parser.add_argument("--netlist", help="latch_sa netlist, schematic or extracted "
-                                          "(default: $SIGNOFF_NETLIST at $SIGNOFF_CORNER under signoff)")
-    parser.add_argument("--corner", action="append", help="corner of the limits file (default: every corner)")
-    parser.add_argument("--limits", default=predict.LIMITS, help="limits file of the corners (default: %(default)s)")
-    parser.add_argument("--lut", default=str(lut.FOLDER), help="device tables (default: %(default)s)")
-    parser.add_argument("--kit", default="sky130", help="kit of the tables (default: %(default)s)")
-    parser.add_argument("--folder", default="build/aging", help="run folders (default: %(default)s)")
+    predict.add_arguments(parser, "build/aging")
     parser.add_argument("--lifetime", type=float, default=LIFETIME / YEAR,
                         help="years at which the PMOS shift is dvth_nbti_eol (default: %(default)s)")
-    parser.add_argument("--jobs", type=int, help="corners at once (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
 
     try:

@@ -12,7 +12,7 @@ from .model import LIFETIME, AgingError, Model
 
 FULL         = "full"
 POLARITIES   = ("a", "b")
-LIMIT_PCT    = 35.0     # equation 4 against ngspice
+LIMIT_PCT    = 35.0     # the estimate against ngspice
 FORM         = topology.find("latch_sa")
 
 
@@ -22,7 +22,7 @@ class Run:
     fresh:     tuple    # (a, b) delays, s
     aged:      tuple
     shifts:    dict     # transistor name: dVth (V)
-    predicted: dict     # polarity: equation 4's relative increase
+    predicted: dict     # polarity: the estimate's relative increase
 
     def increase(self, polarity):
         index = POLARITIES.index(polarity)
@@ -55,7 +55,7 @@ class Aged:
     corner:  str
     model:   Model
     runs:    tuple      # Run, the workloads and then the full-stress run
-    roles:   dict       # transistor name: role
+    roles:   dict       # transistor name: (role, polarity)
 
     @property
     def delay_increase(self):
@@ -80,7 +80,7 @@ class Aged:
             if run.name == FULL:
                 continue
             for name, volts in run.shifts.items():
-                if self.roles.get(name, (None, None))[1] == polarity and (found is None or volts > found[0]):
+                if self.roles[name][1] == polarity and (found is None or volts > found[0]):
                     found = (volts, name, run.name)
         if found is None:
             raise AgingError(f"no workload shifted a device of polarity {polarity!r}")
