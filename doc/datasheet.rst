@@ -142,7 +142,7 @@ The block measures 3.22 um by 13.21 um (42.54 um^2). Both stretch rows (40 um^2 
 6 Characteristics
 =================
 
-The figures below were measured by ``signoff run signoff/latch_sa.toml`` on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities.
+The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit b4b40e9, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c are measured at the ten 1.62 V corners, as section 8 describes.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,26 @@ The figures below were measured by ``signoff run signoff/latch_sa.toml`` on the 
      - <= 50 nA
      - 13.1 nA
      - ff_hv_hot
+   * - 6
+     - Aged delay increase at 1.62 V, worse workload and data polarity
+     - <= 25 %
+     - 5.57 %
+     - sf_lv_cold
+   * - 6a
+     - End-of-life shift of a fully stressed PMOS
+     - 29.5 mV to 30.5 mV
+     - 30.0 mV
+     - every 1.62 V corner
+   * - 6b
+     - End-of-life shift of a fully stressed NMOS
+     - 14.5 mV to 15.5 mV
+     - 15.0 mV
+     - every 1.62 V corner
+   * - 6c
+     - Least increase of the worse-polarity delay over the workloads
+     - >= 0 %
+     - 0.90 %
+     - fs_lv_hot
 
 The project's own rows of the same run are listed below.
 
@@ -207,6 +227,10 @@ The project's own rows of the same run are listed below.
      - >= 0.9 VDD
      - 0.743 VDD, missed
      - sf_hv_hot
+   * - Estimate of the aged increase against ngspice, every workload
+     - <= 35 %
+     - 15.3 %
+     - ff_lv_hot
 
 The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
@@ -240,6 +264,8 @@ The estimate integrates S, SB, BOT, both outputs, both bitlines and SAE with the
      - Output PMOS of the falling node (MoutbP for BL low)
 
 The aged increase is equation 4 of the reference (section II.B), the sum over these devices of their share of the delay times n dVth / (VDD - Vth), where n is the fitted alpha. The pass devices, the PMOS pair, Mtop and the output NMOS are taken as off the critical path.
+
+When the two sides of the latch age unequally, as under constant data, each latch pair (Mpass and MpassBar, Mup and MupBar, Mdown and MdownBar) enters equation 4 at the mean of its two shifts. Half of each pair's difference is then added to one threshold and taken from the other, and the transient of the estimate is run again. The change of delay in that run is the aged offset, which slows one polarity and speeds the other. A pair difference under 0.1 mV is not run again. Before the aged offset was added, the aged bench on the schematic (``python -m lacsa.aging --netlist cells/latch_sa.spice``) read errors of 37.8 % at ss_lv_cold and 44.9 % at tt for constant data, with equation 4 short of ngspice, because a pull-down weakened by 7.6 mV on one side acts as an offset of the latch.
 
 The prediction check (``python -m lacsa.predict``) holds both figures to ngspice within 35 %. It runs as the command bench predict of signoff on the extracted netlist, with the fresh and the aged transients of the sense bench in one ngspice session, each stopped when SAE falls, and with every gate shifted by a source in series (30 mV on every PMOS, 15 mV on every NMOS). The figures below are from that bench in ``signoff run signoff/latch_sa.toml``, in the clean-clone CI run of commit 63e24ef, for the worse polarity.
 
@@ -403,7 +429,283 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
 
 The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the estimated delay and the terms of equation 4, and each must make the check fail.
 
-8 Not characterised
+8 Aging
+=======
+
+8.1 Model
+---------
+
+The threshold shift of every transistor follows section II.B of the reference. Interface traps grow as t^(1/6) under stress (equation 1) and relax with xi = 0.5 (equation 2), and the shift is proportional to the traps, with chi = 1 for NBTI on a PMOS and chi = 0.5 for PBTI on an NMOS (equation 3). The one constant of the model is calibrated so that a PMOS under stress for the whole lifetime of 10 years shifts by dvth_nbti_eol, which is 30 mV at every corner of the specification. A fully stressed NMOS then shifts by 15 mV.
+
+A transistor is under stress while its gate-to-channel voltage in the on direction exceeds VDD/2. The channel end that stresses it more is taken at each instant (the lower of drain and source for an NMOS, the higher for a PMOS), because a pass device turns round within a cycle. The activity factor gamma is the stressed fraction of one period of a workload transient, and the shift is gamma times the full-stress shift of the device's type. A PMOS stressed half the time therefore shifts by 15.0 mV, however many cycles the transient holds. Equations 1 and 2 set only the calibration, because applied cycle by cycle and extrapolated they would give a weight that depends on the number of simulated cycles.
+
+Each shift is applied in ngspice by a voltage source in series with the gate, which lowers the gate drive of an NMOS and raises the gate of a PMOS by the shift. The kit's model files are not changed, and the same sources are inserted in the schematic and in the extracted netlist.
+
+8.2 Workloads
+-------------
+
+The workloads below are run on the block with the bitlines, precharge devices, enable drivers and loads of section 3. Each cycle starts with 2.0 ns of precharge, the minimum of section 3. The precharge is then released, the cell current flows for 150 ps before SAE rises and for 1.3 ns after, and SAE stays high for the time in the table. All edges are 50 ps. A read of 0 discharges BL and a read of 1 discharges BLB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Workload
+     - Cycle
+     - SAE high
+     - SAE duty
+     - Data
+   * - balanced
+     - 3.5 ns
+     - 1.3 ns
+     - 37.1 %
+     - 1 and 0 in turn
+   * - zeros
+     - 3.5 ns
+     - 1.3 ns
+     - 37.1 %
+     - 0 in every cycle
+   * - ones
+     - 3.5 ns
+     - 1.3 ns
+     - 37.1 %
+     - 1 in every cycle
+   * - hold
+     - 22.0 ns
+     - 19.8 ns
+     - 90.0 %
+     - 1 and 0 in turn, each decision held while SAE is high
+
+The activity factors are taken over one period of the data (two cycles for alternating data), after one read that brings BOT and TOP to their cycling levels. The transient step is at most 10 ps. A fifth run shifts every PMOS by the model's 30 mV and every NMOS by 15 mV, which bounds the workloads.
+
+8.3 Aged delay
+--------------
+
+The aged bench is the command bench aged of the signoff configuration (``python -m lacsa.aging``). At each corner it runs the four workload transients on the extracted netlist and turns the activity factors into shifts. One ngspice session then runs the measured cycle of the sense bench fresh, and once for each workload and for the full-stress run, with the gate sources set by alter between the cycles. Row 6 is the largest increase of one polarity against the same polarity fresh over the five runs. Row 6c is the least increase of the worse-polarity delay, as row 1 takes it.
+
+The table below gives the fresh delays and, for each run, the larger increase (%) of the two polarities. It is from the command bench aged in the clean-clone CI run of commit b4b40e9.
+
+.. list-table::
+   :header-rows: 1
+
+Under constant data only one side of the latch ages, so the polarity that the workload reads slows and the other speeds up. The table below gives that aged offset as the change of each polarity's delay (%), and the shift of the most aged device of each type over the four workloads, from the same run. At every corner the most aged PMOS is Mtop in the hold workload, because it is stressed while SAE is high. The most aged NMOS is MoutN in the zeros workload (and MoutbN in ones), whose gate stays high for the whole cycle.
+
+   * - Corner
+     - Fresh a (ps)
+     - Fresh b (ps)
+     - Balanced
+     - Zeros
+     - Ones
+     - Hold
+     - Full
+     - Row 6
+     - Row 6c
+   * - tt_lv_cold
+     - 227.6
+     - 227.7
+     - 1.24
+     - 3.66
+     - 3.66
+     - 2.36
+     - 4.85
+     - 4.85
+     - 1.24
+   * - tt_lv_hot
+     - 229.4
+     - 229.8
+     - 0.94
+     - 2.84
+     - 2.86
+     - 1.96
+     - 3.82
+     - 3.82
+     - 0.94
+   * - ss_lv_cold
+     - 267.4
+     - 267.5
+     - 1.35
+     - 3.91
+     - 3.91
+     - 2.48
+     - 5.07
+     - 5.07
+     - 1.35
+   * - ss_lv_hot
+     - 270.5
+     - 270.9
+     - 0.97
+     - 2.93
+     - 2.95
+     - 1.99
+     - 3.86
+     - 3.86
+     - 0.97
+   * - ff_lv_cold
+     - 194.8
+     - 194.9
+     - 1.14
+     - 3.41
+     - 3.42
+     - 2.26
+     - 4.64
+     - 4.64
+     - 1.14
+   * - ff_lv_hot
+     - 196.8
+     - 197.3
+     - 0.92
+     - 2.73
+     - 2.75
+     - 1.95
+     - 3.79
+     - 3.79
+     - 0.92
+   * - sf_lv_cold
+     - 238.5
+     - 238.7
+     - 1.46
+     - 4.24
+     - 4.25
+     - 2.63
+     - 5.57
+     - 5.57
+     - 1.46
+   * - sf_lv_hot
+     - 226.7
+     - 227.1
+     - 1.01
+     - 3.09
+     - 3.11
+     - 2.03
+     - 4.05
+     - 4.05
+     - 1.01
+   * - fs_lv_cold
+     - 224.4
+     - 224.5
+     - 1.12
+     - 3.26
+     - 3.26
+     - 2.26
+     - 4.45
+     - 4.45
+     - 1.12
+   * - fs_lv_hot
+     - 235.8
+     - 236.2
+     - 0.90
+     - 2.66
+     - 2.67
+     - 1.96
+     - 3.70
+     - 3.70
+     - 0.90
+
+8.4 Estimate of the aged increase
+---------------------------------
+
+The aged bench also holds the estimate of section 7 to every run, for the polarity that slows the most. Each entry below gives ngspice's increase and the estimate (%), with the worst error of the corner, from the same run. The limit of the error is 35 %.
+
+.. list-table::
+   :header-rows: 1
+
+8.5 Aged-delay test
+-------------------
+
+``make`` runs the aged bench on the committed schematic at all 21 corners (``make aged-schematic``) before signoff, and fails when the worse-polarity delay shortens with aging at any corner and workload, or when the estimate misses 35 %. The table below gives the least increase of the worse-polarity delay over the five runs and the largest speed-up of one polarity, from the CI run of commit b4b40e9. The worst error of the estimate was 19.8 % at ff_hv_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fresh delay (ps)
+     - Least increase, worse polarity (%)
+     - Largest speed-up of one polarity (%)
+   * - tt
+     - 122.8
+     - 0.84
+     - 0.93
+   * - tt_lv_cold
+     - 150.1
+     - 1.22
+     - 1.23
+   * - tt_lv_hot
+     - 152.0
+     - 0.97
+     - 0.78
+   * - tt_hv_cold
+     - 95.7
+     - 0.73
+     - 0.88
+   * - tt_hv_hot
+     - 108.5
+     - 0.68
+     - 0.58
+   * - ss_lv_cold
+     - 174.0
+     - 1.32
+     - 1.26
+   * - ss_lv_hot
+     - 176.5
+     - 0.98
+     - 0.86
+   * - ss_hv_cold
+     - 108.2
+     - 0.73
+     - 0.93
+   * - ss_hv_hot
+     - 124.2
+     - 0.67
+     - 0.63
+   * - ff_lv_cold
+     - 129.5
+     - 1.16
+     - 1.19
+   * - ff_lv_hot
+     - 131.1
+     - 0.97
+     - 0.71
+   * - ff_hv_cold
+     - 84.4
+     - 0.74
+     - 0.80
+   * - ff_hv_hot
+     - 94.7
+     - 0.68
+     - 0.54
+   * - sf_lv_cold
+     - 162.8
+     - 1.46
+     - 1.24
+   * - sf_lv_hot
+     - 154.7
+     - 1.05
+     - 0.84
+   * - sf_hv_cold
+     - 99.7
+     - 0.81
+     - 0.89
+   * - sf_hv_hot
+     - 109.6
+     - 0.71
+     - 0.61
+   * - fs_lv_cold
+     - 142.7
+     - 1.09
+     - 1.17
+   * - fs_lv_hot
+     - 151.5
+     - 0.93
+     - 0.72
+   * - fs_hv_cold
+     - 93.2
+     - 0.68
+     - 0.85
+   * - fs_hv_hot
+     - 108.2
+     - 0.66
+     - 0.56
+
+9 Not characterised
 ===================
 
-The aged sensing delay of row 6 and its conditions (rows 6a to 6c) are not measured, because the aging model and the aged bench are not built yet. The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback and a 500-sample offset run are not characterised yet.
+The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback and a 500-sample offset run are not characterised yet. The aged delay is characterised at the end of the lifetime only, because the study's runs against stress time and supply are not made yet.

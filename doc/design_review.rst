@@ -25,7 +25,7 @@ The table below gives each finding, the fix that was taken and the test or run t
      - Aging weight from equations 1 and 2 applied cycle by cycle depends on the workload length, so row 6 reads about 0 %.
      - high
      - The shift is gamma times the full-stress shift. Equations 1 and 2 only calibrate the lifetime.
-     - Not built yet: pending row lacsa:aging_model (unit test of 50 % duty at 15.0 mV and 7.5 mV), rows 6a and 6b.
+     - tests/test_aging_model.py (test_half_duty_gives_half_the_full_shift: 15.0 mV and 7.5 mV at 50 % duty, equal for 10 and 1,000 cycles). Rows 6a and 6b at the ten 1.62 V corners.
    * - R2
      - Mdown at a quarter width decides wrong, and a delay measure that finds no crossing voids the run.
      - high
@@ -55,7 +55,7 @@ The table below gives each finding, the fix that was taken and the test or run t
      - Constant-data aging mixes the polarities, so row 6 or 6c misjudges a correct design.
      - high
      - Row 6 is the largest per-polarity increase. Row 6c is the least increase of the worse polarity. The fresh polarity skew is held within 2 %.
-     - Own row polarity_skew. The aged bench is pending (lacsa:aged_bench).
+     - tests/test_aging_bench.py (the row 6 and row 6c picks with unequal polarities and runs in both orders, and a fresh skew of 8 % that reads negative). Rows 6 and 6c at the ten 1.62 V corners, and own row polarity_skew.
    * - R8
      - Output PMOS at L 0.15 um leaks 206 nA at ff and 125 C.
      - high
@@ -101,8 +101,8 @@ The cases below were each run in the shortest simulation that shows them, on the
      - tests/test_benches.py (one latch through its bisection).
    * - C2
      - Row 6 depends on an SAE duty that the plan never sets, so the aged increase can differ by nine times.
-     - Not built yet.
-     - The rule (fixed SAE duty and period, a workload with SAE high almost all the time, a run with the full 30 mV and 15 mV on every device) is in pending row lacsa:aged_bench.
+     - Held. With balanced data on the schematic at ss_lv_cold, the increase was 1.3 % at an SAE duty of 37 % and 2.6 % at 90 %, and 5.4 % with every device fully stressed (``python -m lacsa.aging --netlist cells/latch_sa.spice --corner ss_lv_cold``).
+     - The read cycle (3.5 ns, SAE high 1.3 ns) and the hold cycle (22 ns, SAE high 19.8 ns) are fixed in datasheet section 8.2. Row 6 takes the largest increase over those workloads and the full-stress run.
    * - C3
      - With no equaliser, a read of opposite data after a short precharge sees the previous decision on its bitline.
      - Held. With 0.5 ns of precharge after SAE falls the second read decided wrong at ss, sf, fs and tt. With 1.5 ns the bitline residual was at most 1.53 mV (sf_lv_cold) and with 2.0 ns at most 0.06 mV.
