@@ -314,3 +314,61 @@ def test_raw_garbled_header_fails(rc_raw, tmp_path):
 def test_raw_missing_file_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="can't be read"):
         spice.read_raw(tmp_path / "absent.raw")
+
+
+# ----------------------------------------------------------------------------
+# Geometries between the swept ones
+# ----------------------------------------------------------------------------
+
+def test_between_widths_of_one_length_is_the_linear_blend(lut_folder):
+    found = lut.load("nfet_01v8", PROCESS, TEMP, folder=lut_folder, between=True)
+    low = found.lookup("id", 0.42, 0.15, 0.9, 0.9)
+    high = found.lookup("id", 0.5, 0.15, 0.9, 0.9)
+    assert low != pytest.approx(high, rel=1e-2)
+    assert found.lookup("id", 0.48, 0.15, 0.9, 0.9) == pytest.approx(0.25 * low + 0.75 * high, rel=1e-9)
+
+
+def test_swept_geometry_is_its_own_value_with_between(lut_folder):
+    exact = table(lut_folder, "nfet_01v8").lookup("gm", 2.5, 0.25, 0.9, 0.9)
+    blended = lut.load("nfet_01v8", PROCESS, TEMP, folder=lut_folder, between=True).lookup("gm", 2.5, 0.25, 0.9, 0.9)
+    assert blended == exact
+
+
+def test_geometry_with_no_swept_rectangle_fails(lut_folder):
+    found = lut.load("nfet_01v8", PROCESS, TEMP, folder=lut_folder, between=True)
+    with pytest.raises(lut.LutError, match="w=1.5 l=0.2 um has no four swept geometries around it"):
+        found.lookup("id", 1.5, 0.2, 0.9, 0.9)
+
+
+def four_geometries():
+    """A table of 1 and 2 um by 0.2 and 0.4 um whose current is w / l exactly, at every bias."""
+    widths, lengths = numpy.array([1.0, 1.0, 2.0, 2.0]), numpy.array([0.2, 0.4, 0.2, 0.4])
+    axes = {"vsb": numpy.array([0.0, 0.4]), "vds": numpy.array([0.0, 2.0]), "vgs": numpy.array([0.0, 2.0])}
+    data = {quantity: numpy.ones((4, 2, 2, 2)) for quantity in lut.QUANTITIES}
+    data["id"] = numpy.array([numpy.full((2, 2, 2), w / l) for w, l in zip(widths, lengths)])
+    return lut.Table(path=Path("four.npz"), kit="sky130", device="nfet_01v8", process="tt", temp=27, axes=axes,
+                     widths=widths, lengths=lengths, data=data, between=True)
+
+
+@pytest.mark.parametrize("w, l", [(1.5, 0.2), (1.0, 0.3), (1.25, 0.25), (2.0, 0.4)])
+def test_between_is_linear_in_width_and_inverse_length(w, l):
+    # A current that goes as w / l is blended exactly.
+    assert four_geometries().lookup("id", w, l, 1.0, 1.0) == pytest.approx(w / l, rel=1e-12)
+
+
+@pytest.mark.parametrize("w, l", [(0.9, 0.3), (1.5, 0.5)])
+def test_between_outside_the_swept_grid_fails(w, l):
+    with pytest.raises(lut.LutError, match="has no four swept geometries"):
+        four_geometries().lookup("id", w, l, 1.0, 1.0)
+
+
+def test_sigma_between_is_log_linear(tmp_path):
+    # sigma = 5 mV um / sqrt(w l) is a plane in log sigma over log w and log l, so it is blended exactly.
+    widths, lengths = numpy.array([1.0, 1.0, 4.0, 4.0]), numpy.array([0.25, 1.0, 0.25, 1.0])
+    path = lut.mismatch_path(tmp_path, "sky130", "nfet_01v8")
+    path.parent.mkdir(parents=True)
+    numpy.savez(path, format=lut.FORMAT, widths=widths, lengths=lengths,
+                sigma=5e-3 / numpy.sqrt(widths * lengths), samples=200)
+    assert lut.sigma_vth("nfet_01v8", 2.0, 0.5, folder=tmp_path, between=True) == pytest.approx(5e-3, rel=1e-12)
+    with pytest.raises(lut.LutError, match="no geometry w=2 l=0.5"):
+        lut.sigma_vth("nfet_01v8", 2.0, 0.5, folder=tmp_path)

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -30,6 +30,65 @@ def geometry_index(widths, lengths, w, l, where):
         swept = ", ".join(f"{a:g}/{b:g}" for a, b in zip(widths, lengths))
         raise LutError(f"{where} has no geometry w={w:g} l={l:g} um (swept w/l: {swept})")
     return int(hits[0])
+
+
+def bracket(points, value):
+    """(low, high) swept points around value, equal when value is swept; None outside."""
+    points = sorted(set(float(point) for point in points))
+    for point in points:
+        if abs(point - value) < 1e-6:
+            return point, point
+    below = [point for point in points if point < value]
+    above = [point for point in points if point > value]
+    if not below or not above:
+        return None
+    return below[-1], above[0]
+
+
+def rectangle(widths, lengths, w, l):
+    """((w0, w1), (l0, l1)) of the tightest four swept geometries around w by l; (None, None) if none."""
+    swept = {(round(float(width), 6), round(float(length), 6)) for width, length in zip(widths, lengths)}
+    below = sorted({width for width, _ in swept if width <= w + 1e-6}, reverse=True)
+    above = sorted({width for width, _ in swept if width >= w - 1e-6})
+    for low, high in sorted(((low, high) for low in below for high in above), key=lambda pair: pair[1] - pair[0]):
+        both = [length for width, length in swept if width == low and (high, length) in swept]
+        along = bracket(both, l)
+        if along is not None:
+            return (low, high), along
+    return None, None
+
+
+def geometry_weights(widths, lengths, w, l, where, between=False, logarithmic=False):
+    """[(index, weight)] of the swept geometries that give w by l.
+
+    A swept geometry gives itself. With between, a geometry inside the swept
+    grid is blended from the four around it, linear in w and in 1/l (id and gm
+    go nearly as w/l), or linear in log w and log l for a quantity that is
+    blended as its logarithm.
+    """
+    hits = numpy.flatnonzero((numpy.abs(widths - w) < 1e-6) & (numpy.abs(lengths - l) < 1e-6))
+    if len(hits):
+        return [(int(hits[0]), 1.0)]
+    if not between:
+        return [(geometry_index(widths, lengths, w, l, where), 1.0)]
+    across, along = rectangle(widths, lengths, w, l)
+    if across is None:
+        raise LutError(f"{where}: w={w:g} l={l:g} um has no four swept geometries around it "
+                       f"(widths {widths.min():g} to {widths.max():g}, lengths {lengths.min():g} to {lengths.max():g})")
+
+    def fraction(low, high, value, scale):
+        return 0.0 if high == low else (scale(value) - scale(low)) / (scale(high) - scale(low))
+
+    in_width = fraction(*across, w, numpy.log if logarithmic else float)
+    in_length = fraction(*along, l, numpy.log if logarithmic else (lambda length: 1.0 / length))
+    weights = {}
+    for width, width_weight in ((across[0], 1 - in_width), (across[1], in_width)):
+        for length, length_weight in ((along[0], 1 - in_length), (along[1], in_length)):
+            weight = width_weight * length_weight
+            if weight > 0:
+                index = geometry_index(widths, lengths, width, length, where)
+                weights[index] = weights.get(index, 0.0) + weight
+    return list(weights.items())
 
 
 def read_npz(path, keys):
@@ -68,15 +127,25 @@ class Table:
     widths:  numpy.ndarray
     lengths: numpy.ndarray
     data:    dict
+    between: bool = False     # blend geometries that were not swept
+    blended: dict = field(default_factory=dict, repr=False)
 
     def geometry(self, w, l):
         return geometry_index(self.widths, self.lengths, w, l, self.path)
+
+    def values(self, quantity, w, l):
+        """The table of quantity over the bias axes at w by l, blended when between allows."""
+        key = (quantity, round(w, 6), round(l, 6))
+        if key not in self.blended:
+            weights = geometry_weights(self.widths, self.lengths, w, l, self.path, self.between)
+            self.blended[key] = sum(weight * self.data[quantity][index] for index, weight in weights)
+        return self.blended[key]
 
     def lookup(self, quantity, w, l, vgs, vds, vsb=0.0):
         """quantity at the bias, linear in each of VGS, VDS and VSB."""
         if quantity not in self.data:
             raise LutError(f"no quantity {quantity!r} in the tables (known: {', '.join(QUANTITIES)})")
-        values = self.data[quantity][self.geometry(w, l)]
+        values = self.values(quantity, w, l)
         bias = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vsb, vds, vgs)))
 
         # Trilinear interpolation, one axis at a time.
@@ -106,7 +175,7 @@ class Table:
         return self.lookup("id", w, l, 0.0, vds, 0.0)
 
 
-def load(device, process, temp, folder=FOLDER, kit="sky130"):
+def load(device, process, temp, folder=FOLDER, kit="sky130", between=False):
     chosen = find_kit(kit)
     chosen.polarity(device)
     if process not in chosen.processes:
@@ -122,12 +191,17 @@ def load(device, process, temp, folder=FOLDER, kit="sky130"):
     return Table(path=path, kit=kit, device=device, process=process, temp=temp,
                  axes={axis: found[axis].astype(float) for axis in AXES},
                  widths=found["widths"], lengths=found["lengths"],
-                 data={quantity: found[quantity].astype(float) for quantity in QUANTITIES})
+                 data={quantity: found[quantity].astype(float) for quantity in QUANTITIES}, between=between)
 
 
-def sigma_vth(device, w, l, folder=FOLDER, kit="sky130"):
-    """Threshold sigma (V) of one device of w by l, from the kit's mismatch models."""
+def sigma_vth(device, w, l, folder=FOLDER, kit="sky130", between=False):
+    """Threshold sigma (V) of one device of w by l, from the kit's mismatch models.
+
+    With between, a geometry inside the swept grid is blended from its four
+    neighbours in log sigma over log w and log l.
+    """
     find_kit(kit).polarity(device)
     path = mismatch_path(folder, kit, device)
     found = read_npz(path, ("format", "widths", "lengths", "sigma", "samples"))
-    return float(found["sigma"][geometry_index(found["widths"], found["lengths"], w, l, path)])
+    weights = geometry_weights(found["widths"], found["lengths"], w, l, path, between, logarithmic=True)
+    return float(numpy.exp(sum(weight * numpy.log(found["sigma"][index]) for index, weight in weights)))
