@@ -139,12 +139,15 @@ def worse(polarities):
 
 
 class Tables:
-    def __init__(self, conditions, folder=lut.FOLDER, kit="sky130"):
-        self.conditions, self.folder, self.kit, self.loaded = conditions, folder, kit, {}
+    """The tables of a corner, loaded once; between blends geometries that were not swept."""
+
+    def __init__(self, conditions, folder=lut.FOLDER, kit="sky130", between=False):
+        self.conditions, self.folder, self.kit, self.between, self.loaded = conditions, folder, kit, between, {}
 
     def __call__(self, kind):
         if kind not in self.loaded:
-            self.loaded[kind] = lut.load(kind, self.conditions.process, self.conditions.temp, self.folder, self.kit)
+            self.loaded[kind] = lut.load(kind, self.conditions.process, self.conditions.temp, self.folder, self.kit,
+                                         self.between)
         return self.loaded[kind]
 
 
@@ -246,8 +249,11 @@ def tail_current(device, gate, bot, ohms):
     return (low + high) / 2
 
 
-def transient(latch, conditions, stimulus, tables, fitted, name):
-    """One polarity's sensing, from the SAE driver's input edge; returns its event times."""
+def transient(latch, conditions, stimulus, tables, fitted, name, until="out"):
+    """One polarity's sensing, from the SAE driver's input edge; returns its event times.
+
+    With until="sae" it stops at SAE 50 %, where it also keeps the node voltages.
+    """
     side = SIDES[name]
     role = {key: fitted[value] for key, value in side.items() if key not in NODES}
     vdd, half = conditions.vdd, conditions.vdd / 2
@@ -308,7 +314,8 @@ def transient(latch, conditions, stimulus, tables, fitted, name):
             if "sae" not in events and voltage[at["sae"]] > half:
                 events["sae"] = time
                 events["split"] = abs(voltage[at["hi"]] - voltage[at["lo"]])
-                if not sensing:
+                events["nodes"] = dict(zip(NODES, (float(value) for value in voltage)))
+                if not sensing or until == "sae":
                     return events
             if "sae" in events:
                 if "common" not in events and abs(voltage[at["hi"]] - voltage[at["lo"]]) >= 2 * events["split"]:
