@@ -9,6 +9,7 @@ SIGNOFF     ?= signoff
 CELL        := latch_sa
 
 .PHONY: all netlist cells layout lut lut-sizing extract predict aged aged-schematic signoff test clean
+.PHONY: offset-check offset-500
 
 all: signoff
 
@@ -66,6 +67,19 @@ aged: lut-sizing extract
 # stay within 35 % of every aged run.
 aged-schematic: lut-sizing
 	$(PYTHON) -m lacsa.aging --netlist cells/$(CELL).spice --folder build/aged-schematic
+
+# ----------------------------------------------------------------------------
+# Offset samples of own seeds, outside CI
+# ----------------------------------------------------------------------------
+
+# offset-check runs before a new sizing is committed, and holds 30 samples a
+# corner to 11.7 mV. offset-500 holds 500 a corner to row 2's 15 mV and takes
+# about an hour on 8 cores.
+offset-check: layout
+	$(PYTHON) -m lacsa.checks.monte_carlo --samples 30 --seed 101 --limit 11.7 --out build/offset-check
+
+offset-500: layout
+	$(PYTHON) -m lacsa.checks.monte_carlo --samples 500 --seed 102 --limit 15 --out build/offset-500
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
