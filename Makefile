@@ -9,7 +9,7 @@ SIGNOFF     ?= signoff
 CELL        := latch_sa
 
 .PHONY: all netlist cells layout lut lut-sizing extract predict aged aged-schematic signoff test clean
-.PHONY: offset-check offset-500
+.PHONY: offset-check offset-500 search search-unseeded
 
 all: signoff
 
@@ -67,6 +67,24 @@ aged: lut-sizing extract
 # stay within 35 % of every aged run.
 aged-schematic: lut-sizing
 	$(PYTHON) -m lacsa.aging --netlist cells/$(CELL).spice --folder build/aged-schematic
+
+# ----------------------------------------------------------------------------
+# Sizing search, outside CI
+# ----------------------------------------------------------------------------
+
+# The search resizes the last extraction of the committed sizing and reads
+# the tables of make lut, which it does not sweep again. search-unseeded is
+# the same study without the equation seeds, for the datasheet's comparison.
+SEARCH_TRIALS ?= 150
+SEARCH_SEED   ?= 1
+SEARCH_FLAGS  ?=
+
+search: extract
+	$(PYTHON) -m lacsa.search --trials $(SEARCH_TRIALS) --seed $(SEARCH_SEED) $(SEARCH_FLAGS)
+
+search-unseeded: extract
+	$(PYTHON) -m lacsa.search --trials $(SEARCH_TRIALS) --seed $(SEARCH_SEED) $(SEARCH_FLAGS) --no-seeds \
+		--output build/search-unseeded/$(CELL).json --folder build/search-unseeded
 
 # ----------------------------------------------------------------------------
 # Offset samples of own seeds, outside CI

@@ -14,7 +14,7 @@ from .tech import GRID, MIN_GATE_LENGTH, MIN_GATE_WIDTH, on_grid
 MAX_WIDTH  = 5.0   # um
 MAX_LENGTH = 1.0   # um
 
-TOP_KEYS    = {"cell", "method", "units", "devices"}
+TOP_KEYS    = {"cell", "method", "units", "devices", "search"}
 DEVICE_KEYS = {"type", "w", "l"}
 
 
@@ -79,6 +79,15 @@ def check(sizing, cell, source="sizing"):
     method = sizing.get("method", "not stated")
     if not isinstance(method, str) or not method.isprintable():
         raise SizingError(f"{source}: method must be one line of text")
+
+    # how a search found the sizing: flat, one line each
+    record = sizing.get("search", {})
+    if not isinstance(record, dict):
+        raise SizingError(f"{source}: search must be an object of the search's settings")
+    for key, value in record.items():
+        if not (isinstance(value, (bool, str)) or is_number(value)) or (
+                isinstance(value, str) and not value.isprintable()):
+            raise SizingError(f"{source}: search {key} must be one number or one line of text")
 
     devices = sizing.get("devices")
     if not isinstance(devices, dict):

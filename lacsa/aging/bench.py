@@ -42,8 +42,11 @@ class Run:
     def prediction_error(self):
         """The estimate against ngspice for the polarity that slows the most, in %.
 
-        None when ngspice shows no increase, as an error can't be judged then.
+        None when ngspice shows no increase, as an error can't be judged then,
+        and when the run was measured without an estimate.
         """
+        if not self.predicted:
+            return None
         simulated = self.increase(self.slowest)
         if not simulated > 0:
             return None
@@ -110,7 +113,11 @@ def role_shifts(shifts, names):
 
 def measure(corner, netlist_path, header, folder, estimate, lifetime=LIFETIME, workloads=workload.WORKLOADS,
             sense=delays.SENSE, workload_deck=workload.DECK):
-    """The aged bench at one corner (predict.Corner), on the netlist at netlist_path."""
+    """The aged bench at one corner (predict.Corner), on the netlist at netlist_path.
+
+    With estimate None the runs carry no prediction, as the sizing search
+    measures them.
+    """
     try:
         model = Model.calibrated(float(corner.params["dvth_nbti_eol"]), lifetime)
     except KeyError:
@@ -132,7 +139,8 @@ def measure(corner, netlist_path, header, folder, estimate, lifetime=LIFETIME, w
     runs = []
     for name, shifts in shift_maps.items():
         by_role = role_shifts(shifts, names)
-        predicted = {polarity: equations.increase(estimate, by_role, polarity) for polarity in POLARITIES}
+        predicted = ({polarity: equations.increase(estimate, by_role, polarity) for polarity in POLARITIES}
+                     if estimate is not None else {})
         runs.append(Run(name, found[delays.FRESH], found[name], shifts, predicted))
     return Aged(corner.name, model, tuple(runs), names)
 
@@ -149,8 +157,13 @@ def figures(aged):
     lines += [("fresh_a_ps", 1e12 * fresh[0]), ("fresh_b_ps", 1e12 * fresh[1])]
     for run in aged.runs:
         lines += [(f"increase_{run.name}_{polarity}_pct", run.increase(polarity)) for polarity in POLARITIES]
-        lines.append((f"predicted_{run.name}_pct", 100 * run.predicted[run.slowest]))
+        if run.predicted:
+            lines.append((f"predicted_{run.name}_pct", 100 * run.predicted[run.slowest]))
     return lines
+
+
+def predicted(run):
+    return f"{100 * run.predicted[run.slowest]:.2f}" if run.predicted else "-"
 
 
 def table(aged):
@@ -163,7 +176,7 @@ def table(aged):
         error = "-" if run.prediction_error is None else f"{run.prediction_error:.1f}"
         lines.append(f"{run.name:<10} {1e12 * run.aged[0]:>9.1f} {1e12 * run.aged[1]:>9.1f} "
                      f"{run.increase('a'):>6.2f} {run.increase('b'):>6.2f} {run.worse_increase:>7.2f} "
-                     f"{100 * run.predicted[run.slowest]:>7.2f} {error:>7}")
+                     f"{predicted(run):>7} {error:>7}")
     for polarity, kind in (("p", "PMOS"), ("n", "NMOS")):
         volts, name, load = aged.most_aged(polarity)
         role = aged.roles[name][0] or "dummy"
