@@ -30,7 +30,7 @@ The table below gives each finding, the fix that was taken and the test or run t
      - Mdown at a quarter width decides wrong, and a delay measure that finds no crossing voids the run.
      - high
      - Delay on the output that the data must switch, 1000 ps printed on no crossing. Sensing voltage per polarity reads negative on a wrong decision. Offset bisection widens to VDD/2 and fails the run if the decision never flips.
-     - tests/test_benches.py (wrong decision reads 1000 ps and a negative ratio, a latch that never flips fails the offset run). The Mdown fault is pending (lacsa:fault_mdown_quarter_width).
+     - tests/test_benches.py (wrong decision reads 1000 ps and a negative ratio, a latch that never flips fails the offset run). Fault entries mdown_quarter_width_delay, mdown_quarter_width_vsense and mdown_quarter_width_offset of the signoff configuration: with Mdown at a quarter width the delay reads the 1000 ps window, the sensing voltage about -1 VDD and the systematic offset 176 mV to 326 mV at every corner.
    * - R3
      - Net enable-pin charge over a cycle is zero, so about 25 fJ at 1.98 V is lost.
      - medium
@@ -45,12 +45,12 @@ The table below gives each finding, the fix that was taken and the test or run t
      - Mtop drain opened does not slow the latch, so spec:delay cannot catch it.
      - medium
      - A restoration row holds the winning node at 0.9 VDD at the sensing time. S and SB are labelled in the top cell.
-     - Own row restoration (unmet, pending). The Mtop fault is pending (lacsa:fault_mtop_drain_open).
+     - Fault entry mtop_drain_open_lvs. The restoration row itself is out of reach with the present floorplan (0.743 VDD at worst), so entry mtop_drain_open_restoration can catch nothing yet (0.565 VDD to 0.676 VDD with the fault) and is pending, as is mtop_drain_open_delay, whose delay falls by about 1 %.
    * - R6
      - A sizing at 16 to 17 mV true sigma passes a few fixed samples by chance.
      - high
      - The search judges offset from LUT sigmas, and a 30-sample run with other seeds must read at most 11.7 mV before a sizing is committed.
-     - The search and the 500-sample target are not built yet (pending rows lacsa:search and lacsa:monte_carlo). For the hand sizing, 30 samples with seeds other than signoff's (``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30``) read 7.7 mV to 8.9 mV over the 21 corners on the extracted netlist.
+     - The sizing search holds the offset estimate of the tables to row 2 with 15 % margin (tests/test_offset.py compares its pull-down weight with a second simulation). ``make offset-check`` and ``make offset-500`` run 30 and 500 samples a corner with own seeds. The hand sizing reads 12.61 mV at ss_lv_cold in ``make offset-check``, over the 11.7 mV bound (pending row lacsa:offset_check).
    * - R7
      - Constant-data aging mixes the polarities, so row 6 or 6c misjudges a correct design.
      - high

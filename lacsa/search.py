@@ -393,7 +393,7 @@ class Evaluator:
             outcome.figures[name] = values
             outcome.margins[name] = min(row.margin(value) for value in values.values())
 
-    def __call__(self, number, groups, seeded):
+    def __call__(self, number, groups, seeded, every_stage=False):
         start = time.time()
         sized = with_groups(self.base, groups)
         area, width, height = area_of(sized)
@@ -412,8 +412,8 @@ class Evaluator:
                 outcome.stage = stage + 1
 
                 # The aged benches cost the most, so they run only for a trial that holds every other row.
-                if stage + 2 == len(STAGES) and any(outcome.margins[name] < MARGIN for name in outcome.held
-                                                    if name in outcome.margins):
+                if not every_stage and stage + 2 == len(STAGES) and any(
+                        outcome.margins[name] < MARGIN for name in outcome.held if name in outcome.margins):
                     break
         except (spice.SimulationError, AgingError, EstimateError, circuit.NetlistError, topology.RoleError) as error:
             outcome.error = str(error)
@@ -557,6 +557,33 @@ def write_sizing(data, output):
     partial.replace(output)
 
 
+def shortfall(outcome):
+    """Margin missing over the rows that the trial holds, summed; 0 when it is feasible."""
+    return sum(max(0.0, value) for value in outcome.constraints().values())
+
+
+def closest(outcomes):
+    """The trial of least shortfall, the earlier on a tie; None when every trial failed."""
+    chosen = None
+    for outcome in outcomes:
+        if not outcome.error and (chosen is None or shortfall(outcome) < shortfall(chosen)):
+            chosen = outcome
+    return chosen
+
+
+def row_lines(outcome):
+    lines = []
+    for name in ROWS:
+        if name not in outcome.margins:
+            lines.append(f"  {name:<18} not run")
+            continue
+        values = ", ".join(f"{corner} {value:.4g}" for corner, value in outcome.figures.get(name, {}).items())
+        margin = outcome.margins[name]
+        shown = ("held" if margin > 0 else "missed") if math.isinf(margin) else f"{margin:+.1%}"
+        lines.append(f"  {name:<18} margin {shown:>7}  {values}")
+    return lines
+
+
 def summary(outcomes, chosen):
     first = first_feasible(outcomes)
     lines = [f"trials {len(outcomes)}, failed {sum(1 for outcome in outcomes if outcome.error)}, "
@@ -567,10 +594,20 @@ def summary(outcomes, chosen):
                if chosen.released else "best area")
         lines.append(f"{aim} {chosen.area:.2f} um^2 ({chosen.width:.2f} um by {chosen.height:.2f} um) "
                      f"at trial {chosen.number}")
-        for name in ROWS:
-            values = ", ".join(f"{corner} {value:.4g}" for corner, value in chosen.figures.get(name, {}).items())
-            lines.append(f"  {name:<18} margin {chosen.margins[name]:+.1%}  {values}")
+        return "\n".join(lines + row_lines(chosen))
+    near = closest(outcomes)
+    if near is not None:
+        lines.append(f"closest trial {near.number} ({near.area:.2f} um^2), {shortfall(near):.3f} of margin short "
+                     f"over the rows it holds")
+        lines += row_lines(near)
     return "\n".join(lines)
+
+
+def figures(outcome):
+    """Every row's figure at each corner and its least margin, for one trial."""
+    lines = [f"area {outcome.area:.2f} um^2 ({outcome.width:.2f} um by {outcome.height:.2f} um), "
+             f"{'holds' if outcome.feasible else 'misses'} every row with {MARGIN:.0%} margin"]
+    return "\n".join(lines + row_lines(outcome))
 
 
 def study(evaluator, base, seeds, record, output, folder, report=progress):
@@ -595,6 +632,9 @@ def main(argv=None):
     parser.add_argument("--trials", type=int, default=120, help="trials to run (default: %(default)s)")
     parser.add_argument("--seed", type=int, default=1, help="sampler seed (default: %(default)s)")
     parser.add_argument("--no-seeds", action="store_true", help="enqueue no equation seeds")
+    parser.add_argument("--evaluate", metavar="SIZING",
+                        help="run one trial of this sizing at every stage, print its figures and margins, "
+                             "and write nothing")
     parser.add_argument("--maximize", metavar="ROW",
                         help="a row that the other rows leave out of reach: the search maximizes its margin while "
                              "holding the others, where it would minimize the area")
@@ -632,6 +672,12 @@ def main(argv=None):
         folder = Path(arguments.folder)
         evaluator = Evaluator(base, extracted_text, corners, judged, folder, arguments.lut, arguments.kit,
                               arguments.jobs, released)
+        if arguments.evaluate is not None:
+            outcome = evaluator(0, groups_of(sizing.load(arguments.evaluate, CELL)), False, every_stage=True)
+            if outcome.error:
+                raise SearchError(f"{arguments.evaluate}: {outcome.error}")
+            print(figures(outcome))
+            return 0
         start = evaluator.offset(resized(extracted_text, base["devices"]), OFFSET_CORNERS[0])
         print(f"{arguments.sizing}: estimated offset sigma {1e3 * start.sigma:.2f} mV at {OFFSET_CORNERS[0]}, "
               f"lag {start.lag:.3f}", file=sys.stderr)

@@ -384,3 +384,18 @@ def test_down_width_meets_the_offset_budget_just_inside():
 @pytest.mark.parametrize("width, expected", [(0.5, 0.84), (2.333, 2.34), (6.0, 5.0)])
 def test_two_fingers_keeps_each_finger_on_the_grid_and_the_range(width, expected):
     assert design.two_fingers(width) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_closest_is_the_least_shortfall_in_both_orders(order):
+    found = [outcome(0, 30.0, delay=-0.2, energy=0.1), outcome(1, 50.0, energy=0.05)]
+    chosen = search.closest([found[index] for index in order])
+    assert chosen.number == 1
+    assert search.shortfall(chosen) == pytest.approx(0.1)
+    assert search.shortfall(found[0]) == pytest.approx(0.35 + 0.05)
+
+
+def test_summary_of_a_search_with_nothing_feasible_names_the_closest_trial():
+    text = search.summary([outcome(0, 30.0, delay=-0.2), outcome(1, 50.0, energy=0.05)], None)
+    assert "first feasible trial none" in text
+    assert "closest trial 1 (50.00 um^2), 0.100 of margin short" in text
