@@ -11,9 +11,10 @@ import statistics
 import subprocess
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .. import predict
 
 CONFIG  = "signoff/latch_sa.toml"
 LIMITS  = "signoff/latch_sa.limits.toml"
@@ -82,28 +83,6 @@ def check_arguments(samples, seed, limit):
     if shared:
         raise CheckError(f"--seed {seed} draws {len(shared)} of the sign-off's samples "
                          f"(seeds {SIGNOFF_SEEDS.start} to {SIGNOFF_SEEDS.stop - 1}); take another")
-
-
-# ----------------------------------------------------------------------------
-# Corners
-# ----------------------------------------------------------------------------
-
-def read_corners(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CheckError(f"{path}: no corners can be read ({error})") from None
-    names = [entry.get("name") for entry in data.get("corner", [])]
-    if not names or not all(isinstance(name, str) and re.fullmatch(r"\w+", name) for name in names):
-        raise CheckError(f"{path}: no [[corner]], or one without a plain name")
-    return names
-
-
-def pick(known, names):
-    unknown = [name for name in names if name not in known]
-    if unknown:
-        raise CheckError(f"corner {unknown[0]} is not in the limits file (known: {', '.join(known)})")
-    return list(dict.fromkeys(names)) if names else list(known)
 
 
 # ----------------------------------------------------------------------------
@@ -256,10 +235,10 @@ def main(argv=None):
 
     try:
         check_arguments(arguments.samples, arguments.seed, arguments.limit)
-        corners = pick(read_corners(), arguments.corner or [])
+        corners = [corner.name for corner in predict.pick(predict.read_corners(LIMITS), arguments.corner or [])]
         if not shutil.which("signoff"):
             raise CheckError("signoff is not on the PATH")
-    except CheckError as error:
+    except (CheckError, predict.CheckError) as error:
         print(f"lacsa.checks.monte_carlo: {error}", file=sys.stderr)
         return 1
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 
 import numpy
 
-from . import EstimateError
+from . import EstimateError, largest
 from . import latch_sa as equations
 
 NODES = equations.NODES
@@ -66,13 +66,7 @@ class Energy:
 
 def worse(polarities):
     """The polarity of the larger energy; the first of equal ones."""
-    chosen = None
-    for polarity in polarities:
-        if chosen is None or polarity.total > chosen.total:
-            chosen = polarity
-    if chosen is None:
-        raise EstimateError("no polarity to pick from")
-    return chosen
+    return largest(polarities, lambda polarity: polarity.total, "polarity")
 
 
 # ----------------------------------------------------------------------------

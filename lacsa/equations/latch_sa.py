@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from .. import circuit, lut, topology
-from . import EstimateError
+from . import EstimateError, largest
 from .alpha import fit
 
 FORM = topology.find("latch_sa")
@@ -129,13 +129,7 @@ class Estimate:
 
 def worse(polarities):
     """The polarity of the longer delay; the first of equal ones."""
-    chosen = None
-    for polarity in polarities:
-        if chosen is None or polarity.delay > chosen.delay:
-            chosen = polarity
-    if chosen is None:
-        raise EstimateError("no polarity to pick from")
-    return chosen
+    return largest(polarities, lambda polarity: polarity.delay, "polarity")
 
 
 class Tables:

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from . import EstimateError
+from . import EstimateError, largest
 
 # ----------------------------------------------------------------------------
 # Static states of the leak bench
@@ -41,13 +41,7 @@ class Leakage:
 
 def worst(states):
     """The state of the largest current; the first of equal ones."""
-    chosen = None
-    for state, current in states.items():
-        if chosen is None or current > states[chosen]:
-            chosen = state
-    if chosen is None:
-        raise EstimateError("no state to pick from")
-    return chosen
+    return largest(states, states.get, "state")
 
 
 def off_current(latch, role, vdd, tables):
