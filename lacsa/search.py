@@ -21,6 +21,8 @@ from .aging import bench as aged_bench
 from .aging.model import AgingError
 from .equations import EstimateError
 from .equations import latch_sa as equations
+from .equations import energy as energies
+from .equations import leakage as leakages
 from .equations import offset as offsets
 from .equations import seeds as design
 from .tech import GRID, MIN_GATE_LENGTH, MIN_GATE_WIDTH
@@ -449,6 +451,24 @@ def equation_seeds(base, extracted_text, evaluator, lut_folder, kit="sky130"):
     return found
 
 
+def estimated(evaluator, groups):
+    """The leakage and energy that the tables give a seed at the corner of each row's limit."""
+    sized = with_groups(evaluator.base, groups)
+    latch = equations.Latch.read(resized(evaluator.extracted_text, sized["devices"],
+                                         area_of(sized)[2] / evaluator.base_height))
+    found = {}
+    for name, estimate, scale, unit in (("leakage", leakages.leakage, 1e9, "nA"),
+                                        ("energy", energies.energy, 1e15, "fJ")):
+        values = []
+        for corner in evaluator.rows[name].corners:
+            conditions = evaluator.conditions(corner)
+            tables = equations.Tables(conditions, evaluator.lut_folder, evaluator.kit, between=True)
+            result = estimate(latch, conditions, tables)
+            values.append(scale * (result.current if name == "leakage" else result.total))
+        found[name] = f"{max(values):.1f} {unit}"
+    return f"leakage {found['leakage']} and energy {found['energy']} estimated"
+
+
 def refined(base, extracted_text, evaluator, groups, offset, steps=3):
     """A seed whose pull-down pair is widened until its own offset estimate meets offset (V).
 
@@ -684,14 +704,17 @@ def main(argv=None):
         found = [] if arguments.no_seeds else equation_seeds(base, extracted_text, evaluator, arguments.lut,
                                                              arguments.kit)
         for groups in found:
-            print("seed " + ", ".join(f"{group} {w:g}/{l:g}" for group, (w, l) in groups.items()),
-                  file=sys.stderr)
+            print(f"seed {', '.join(f'{group} {w:g}/{l:g}' for group, (w, l) in groups.items())}: "
+                  f"{estimated(evaluator, groups)}", file=sys.stderr)
         record = {"command": command, "seed": arguments.seed, "trials": arguments.trials,
                   "seeded": not arguments.no_seeds, "allowance": arguments.extracted}
         if released:
             record["maximize"] = released[0]
         study(evaluator, base, found, record, arguments.output, folder)
-    except (SearchError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError, lut.LutError,
+    except lut.LutError as error:
+        print(f"lacsa.search: {error}; the search reads the tables of make lut", file=sys.stderr)
+        return 1
+    except (SearchError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError,
             circuit.NetlistError, topology.RoleError, spice.SimulationError, OSError) as error:
         print(f"lacsa.search: {error}", file=sys.stderr)
         return 1
