@@ -70,7 +70,7 @@ With 0.5 ns of precharge after SAE falls, a read of opposite data decided wrong 
 4 Devices
 =========
 
-The devices are sized by hand calculation, trimmed by schematic and extracted runs of the benches. Widths and lengths are in um.
+The devices are sized by hand calculation, trimmed by schematic and extracted runs of the benches. The sizing search of section 10 found no sizing that holds every row it judges with its margin, so the hand sizing stands. Widths and lengths are in um.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ The project's own rows of the same run are listed below.
 
 The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
-With 30 other mismatch samples (``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30``) the offset sigma read 7.7 mV to 8.9 mV over the 21 corners.
+Other mismatch draws read higher than signoff's 30 samples, as section 9 shows. With 30 samples of ``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30`` the offset sigma read 7.7 mV to 8.9 mV over the 21 corners, and with the 30 samples of ``make offset-check`` it read 10.8 mV to 12.6 mV.
 
 7 Delay estimate
 ================
@@ -705,7 +705,381 @@ The aged bench also holds the estimate of section 7 to every run, for the polari
      - 0.66
      - 0.56
 
-9 Not characterised
-===================
+9 Offset of other mismatch draws
+================================
 
-The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback and a 500-sample offset run are not characterised yet. The aged delay is characterised at the end of the lifetime only, because the study's runs against stress time and supply are not made yet.
+Row 2 is the sigma of 30 samples drawn with signoff's own seeds (1 to 30 at every corner). Two own runs draw other seeds through ``signoff sim`` on the extracted netlist of the committed layout. ``make offset-check`` takes 30 samples a corner from seed 1010001 on. A new sizing must read at most 11.7 mV there before it is committed, which is 15 mV over 1.28, the one-sided 95 % bound on a sigma of 30 samples. ``make offset-500`` takes 500 samples a corner from seed 1020001 on and holds them to the 15 mV of row 2. Neither runs in CI.
+
+The hand sizing was committed before the pre-commit bound was set. ``make offset-check`` read the figures below for it, and missed 11.7 mV at 10 of the 21 corners, with 12.61 mV at ss_lv_cold at worst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Pre-commit bound
+   * - tt
+     - 2.91
+     - 11.61
+     - met
+   * - tt_lv_cold
+     - 2.74
+     - 12.04
+     - missed
+   * - tt_lv_hot
+     - 3.13
+     - 12.10
+     - missed
+   * - tt_hv_cold
+     - 2.58
+     - 11.17
+     - met
+   * - tt_hv_hot
+     - 3.06
+     - 11.60
+     - met
+   * - ss_lv_cold
+     - 2.84
+     - 12.61
+     - missed
+   * - ss_lv_hot
+     - 3.19
+     - 12.41
+     - missed
+   * - ss_hv_cold
+     - 2.62
+     - 11.52
+     - met
+   * - ss_hv_hot
+     - 3.09
+     - 11.84
+     - missed
+   * - ff_lv_cold
+     - 2.69
+     - 11.54
+     - met
+   * - ff_lv_hot
+     - 3.09
+     - 11.79
+     - missed
+   * - ff_hv_cold
+     - 2.60
+     - 10.84
+     - met
+   * - ff_hv_hot
+     - 3.04
+     - 11.38
+     - met
+   * - sf_lv_cold
+     - 2.96
+     - 12.50
+     - missed
+   * - sf_lv_hot
+     - 3.21
+     - 12.36
+     - missed
+   * - sf_hv_cold
+     - 2.71
+     - 11.32
+     - met
+   * - sf_hv_hot
+     - 3.11
+     - 11.71
+     - missed
+   * - fs_lv_cold
+     - 2.56
+     - 11.70
+     - met
+   * - fs_lv_hot
+     - 3.04
+     - 11.90
+     - missed
+   * - fs_hv_cold
+     - 2.52
+     - 11.12
+     - met
+   * - fs_hv_hot
+     - 3.03
+     - 11.55
+     - met
+
+``make offset-500`` read the figures below for the hand sizing, in 70 minutes of wall time and 473 CPU minutes on this machine. Every corner holds row 2, with 11.89 mV at ss_lv_cold at worst, so the sigma of the hand sizing lies near 12 mV, where signoff's own 30 samples read 9.47 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Row 2
+   * - tt
+     - 0.14
+     - 10.96
+     - met
+   * - tt_lv_cold
+     - -0.08
+     - 11.33
+     - met
+   * - tt_lv_hot
+     - 0.25
+     - 11.45
+     - met
+   * - tt_hv_cold
+     - -0.05
+     - 10.56
+     - met
+   * - tt_hv_hot
+     - 0.29
+     - 11.00
+     - met
+   * - ss_lv_cold
+     - -0.14
+     - 11.89
+     - met
+   * - ss_lv_hot
+     - 0.22
+     - 11.76
+     - met
+   * - ss_hv_cold
+     - -0.11
+     - 10.89
+     - met
+   * - ss_hv_hot
+     - 0.26
+     - 11.23
+     - met
+   * - ff_lv_cold
+     - -0.02
+     - 10.87
+     - met
+   * - ff_lv_hot
+     - 0.27
+     - 11.16
+     - met
+   * - ff_hv_cold
+     - 0.02
+     - 10.26
+     - met
+   * - ff_hv_hot
+     - 0.32
+     - 10.77
+     - met
+   * - sf_lv_cold
+     - 0.03
+     - 11.77
+     - met
+   * - sf_lv_hot
+     - 0.27
+     - 11.68
+     - met
+   * - sf_hv_cold
+     - 0.05
+     - 10.69
+     - met
+   * - sf_hv_hot
+     - 0.30
+     - 11.10
+     - met
+   * - fs_lv_cold
+     - -0.17
+     - 11.02
+     - met
+   * - fs_lv_hot
+     - 0.20
+     - 11.30
+     - met
+   * - fs_hv_cold
+     - -0.14
+     - 10.50
+     - met
+   * - fs_hv_hot
+     - 0.24
+     - 10.96
+     - met
+
+10 Sizing search
+================
+
+10.1 Method
+-----------
+
+``python -m lacsa.search`` sizes the seven device groups below on the kit's 5 nm grid, from 0.42 um to 5 um in width and from 0.15 um to 1 um in length. It draws the trials with an Optuna TPE sampler of fixed seed, for a counted number of trials, and minimizes the area of the floorplan that the layout generator plans for the sizes without drawing. Mtop and Mbottom are drawn as two fingers, so their widths move on 10 nm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+   * - pass
+     - Mpass, MpassBar
+   * - up
+     - Mup, MupBar
+   * - down
+     - Mdown, MdownBar
+   * - top
+     - Mtop
+   * - bottom
+     - Mbottom
+   * - outp
+     - MoutP, MoutbP
+   * - outn
+     - MoutN, MoutbN
+
+Each trial resizes the transistors of the last extraction (``make extract``) to its own sizes, so that the extracted wiring stands as the allowance for the trial's layout. Junction areas scale with the width, a resistor that ends on a drain or source scales inversely with its device's width, and every capacitor scales with the planned height of the block. For Mup and MupBar at 3.0 um and Mtop at 4.0 um, with the other devices as committed, the trial netlist and the netlist that Magic extracted from that sizing's own layout gave the figures below (sense bench, a probe outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay, trial netlist (ps)
+     - Delay, own layout (ps)
+     - Energy, trial netlist (fJ)
+     - Energy, own layout (fJ)
+     - Winning node, trial netlist (VDD)
+     - Winning node, own layout (VDD)
+   * - ss_lv_hot
+     - 326.9
+     - 323.4
+     - 120.1
+     - 118.1
+     - 0.923
+     - 0.933
+   * - sf_hv_hot
+     - 202.3
+     - 200.4
+     - 185.9
+     - 182.9
+     - 0.912
+     - 0.926
+   * - fs_hv_hot
+     - 207.1
+     - 204.9
+     - 188.7
+     - 185.6
+     - 0.918
+     - 0.931
+
+A trial holds a row with a margin m when its worst figure over the row's corners lies inside the limit by m times the limit's distance from the figure's best value, which is 0 for a maximum and VDD for a ratio of VDD. A trial is feasible when it holds every row below with 15 % margin. The corners are those that bounded each row in the signoff run of commit fdeeb51, where sf_hv_hot held the winning node lowest. The offset estimate and the sense and leak benches run for every trial. The aged benches run only for a trial that holds every other row, because they cost the most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Held at
+     - Corners
+     - Figure
+   * - 2, offset sigma
+     - <= 15 mV
+     - <= 12.75 mV
+     - ss_lv_cold
+     - Estimate of section 10.2
+   * - 1, sensing delay
+     - <= 300 ps
+     - <= 255 ps
+     - ss_lv_hot, ss_lv_cold
+     - Sense bench
+   * - 3, sensing voltage
+     - >= 0.7 VDD
+     - >= 0.745 VDD
+     - ss_lv_hot, ss_lv_cold, sf_hv_hot, ff_hv_hot, fs_hv_hot
+     - Sense bench
+   * - Own, winning node
+     - >= 0.9 VDD
+     - >= 0.915 VDD
+     - ss_lv_hot, ss_lv_cold, sf_hv_hot, ff_hv_hot, fs_hv_hot
+     - Sense bench
+   * - 4, energy per sense
+     - <= 150 fJ
+     - <= 127.5 fJ
+     - ff_hv_hot, fs_hv_hot
+     - Sense bench
+   * - 5, idle leakage
+     - <= 50 nA
+     - <= 42.5 nA
+     - ff_hv_hot
+     - Leak bench
+   * - 6, aged delay increase
+     - <= 25 %
+     - <= 21.25 %
+     - ss_lv_hot, ss_lv_cold
+     - Aged bench
+   * - 6c, least aged increase
+     - >= 0 %
+     - >= 0 %
+     - ss_lv_hot, ss_lv_cold
+     - Aged bench
+
+The first trials are the equation seeds, one for each length of the pull-down pair from 0.18 um to 0.5 um at which a width within the range meets the offset budget of 12.75 mV. Each seed's pull-down pair is widened until its own offset estimate meets that budget. The pass pair keeps its time constant under a quarter of the 200 ps bitline ramp, the pull-up pair lifts the winning node by 0.4 VDD in 100 ps, Mtop is twice as wide as one pull-up device, and Mbottom carries one pull-down device's current. The output PMOS lifts its output to VDD/2 in 35 % of the 255 ps delay budget. Every PMOS that is off across VDD in a static state gets a length of 0.2 um, and the pass pair 0.18 um. A sizing is written to sizing/latch_sa.json, with the command, the sampler seed and the trial count, only when a trial is feasible. With ``--maximize ROW`` the search releases one row from the feasibility and maximizes its margin in place of minimizing the area.
+
+10.2 Estimates
+--------------
+
+The estimates below are read from the device tables. A geometry between the swept ones is blended from its four neighbours, linear in W and 1/L for the currents and capacitances and in log W and log L for the threshold sigma.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Method
+     - Compared with
+   * - Offset sigma
+     - The threshold sigma of each matched pair, weighted by its gm over the pull-down pair's gm at SAE 50 %, root sum of squares, referred to the bitline by the lag of the latch nodes behind it at SAE 50 % (case E1 of the design review)
+     - A 10 mV step on Mdown's threshold moved the bisected offset by 1.17 mV per mV at tt on the schematic, and the estimate's lag is 1.22 (tests/test_offset.py). For the hand sizing the estimate reads 12.18 mV at ss_lv_cold on the extracted netlist, against 11.89 mV of the 500 samples of section 9.
+   * - Idle leakage
+     - The tables' off currents at VDS = VDD of every device that is off across VDD in each static state, the worst state
+     - 13.03 nA against the leak bench's 13.04 nA at ff, 1.98 V and 125 C on the schematic (tests/test_leakage_energy.py)
+   * - Energy per sense
+     - The switched capacitances of the latch nodes, BOT, TOP, the outputs and loads, the enable gates and the wiring, in a sense step and a restore step. Short-circuit and crowbar current are left out.
+     - 100.8 fJ against the sense bench's 106.0 fJ at ff, 1.98 V and 125 C on the schematic (tests/test_leakage_energy.py)
+
+At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw.
+
+10.3 Seeded and unseeded runs
+-----------------------------
+
+The search was run with sampler seed 1 and 150 trials, once with the equation seeds and once without them (``--no-seeds``), on the last extraction of the hand sizing. The tables were those of ``python -m lacsa.lut --full --folder build/lut-full``, the set that ``make lut`` writes. The shortfall of a trial is the margin that it misses, summed over the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seeded
+     - No seeds
+   * - Command
+     - ``python -m lacsa.search --trials 150 --seed 1 --lut build/lut-full``
+     - the same with ``--no-seeds``
+   * - First feasible trial
+     - none in 150
+     - none in 150
+   * - Best area of a feasible trial
+     - none
+     - none
+   * - Least shortfall after 7 trials
+     - 1.283
+     - 5.188
+   * - Least shortfall after 50 trials
+     - 1.276
+     - 2.202
+   * - Least shortfall after 150 trials
+     - 0.779 (trial 143, 49.7 um^2)
+     - 1.675 (trial 130, 93.8 um^2)
+   * - Median area of the trials
+     - 51.0 um^2
+     - 93.4 um^2
+   * - Time on this machine, two runs at once
+     - 33 min, 75 CPU min
+     - 33 min, 73 CPU min
+
+The seeds start the study 4 times closer to feasibility and keep it in sizings of about half the area.
+
+10.4 Outcome
+------------
+
+No trial of either run holds every row with 15 % margin. Nor does any trial of a run that releases the winning node (``--maximize restoration``) hold the other rows. The equation seeds lie on a front of delay against energy from 215 ps at 197 fJ to 331 ps at 157 fJ, where the hand sizing reads 271 ps at 146 fJ. Narrower pass and pull-up pairs reached 257 ps at 140 fJ in a probe with the search's trial evaluation, but left the winning node at 0.69 VDD. The wiring of the present floorplan is the largest part that sizing can't move. With the extracted capacitances of S and SB removed, the hand sizing read 126.4 fJ and 145.7 ps at fs_hv_hot against 145.9 fJ and 172.4 ps, and with those of SAE and SAEB removed it read 131.8 fJ (probes outside CI). The winning node reaches 0.9 VDD only where rows 2 and 4 have no margin left, which the records of the restoration row (Restoration, attempts 1 to 3) give. The hand sizing therefore stays committed.
+
+11 Not characterised
+====================
+
+The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD, and is recorded as out of reach with the present floorplan. The hand sizing misses the pre-commit offset bound of section 9. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback is not characterised yet. The aged delay is characterised at the end of the lifetime only, because the study's runs against stress time and supply are not made yet.
