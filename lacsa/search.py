@@ -74,7 +74,7 @@ ROWS = {
     "aged_delay":        ("aged.delay_increase_pct",    AGED_CORNERS, 0.0),
     "aged_never_faster": ("aged.min_increase_pct",      AGED_CORNERS, None),
 }
-STAGES = (("offset",), ("delay", "vsense", "restoration", "energy", "leakage"), ("aged_delay", "aged_never_faster"))
+STAGES = (("offset", "delay", "vsense", "restoration", "energy", "leakage"), ("aged_delay", "aged_never_faster"))
 
 
 class SearchError(RuntimeError):

@@ -340,7 +340,7 @@ def benches(evaluator, **changes):
 def test_trial_that_holds_every_row_runs_the_aged_benches_and_is_feasible(evaluator):
     benches(evaluator)
     found = evaluator(0, search.groups_of(committed()), False)
-    assert found.feasible and found.stage == 3
+    assert found.feasible and found.stage == 2
     assert ("aged", "ss_lv_cold") in evaluator.runs and ("leak", "ff_hv_hot") in evaluator.runs
     assert found.figures["offset"] == {"ss_lv_cold": pytest.approx(10.0)}
     assert found.margins["aged_delay"] == pytest.approx(0.8)
@@ -349,7 +349,7 @@ def test_trial_that_holds_every_row_runs_the_aged_benches_and_is_feasible(evalua
 def test_trial_that_misses_a_row_skips_the_aged_benches(evaluator):
     benches(evaluator, restore_ratio=0.91)
     found = evaluator(0, search.groups_of(committed()), False)
-    assert not found.feasible and found.stage == 2 and found.worst() == "restoration"
+    assert not found.feasible and found.stage == 1 and found.worst() == "restoration"
     assert not [run for run in evaluator.runs if run[0] == "aged"]
 
 
