@@ -125,6 +125,26 @@ def transistor(line_number, statement):
                       w=number(found["w"], where), l=number(found["l"], where), line=line_number)
 
 
+def rewritten(text, replaced):
+    """text with statements replaced: {first line: (last line, [new lines])}, lines counted from 1.
+
+    Comment lines inside a replaced statement are kept ahead of its new lines.
+    """
+    lines = text.splitlines()
+    out, index = [], 0
+    while index < len(lines):
+        number = index + 1
+        if number in replaced:
+            last, new = replaced[number]
+            out += [line for line in lines[index + 1:last] if not line.startswith("+")]
+            out += new
+            index = last
+        else:
+            out.append(lines[index])
+            index += 1
+    return "\n".join(out) + "\n"
+
+
 def transistors(text):
     found = []
     for line_number, statement in logical_lines(text):

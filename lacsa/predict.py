@@ -109,14 +109,19 @@ def simulate(header, netlist_text, folder, pmos_shift, sense=SENSE):
     return max(found[delays.FRESH]), max(found["aged"])
 
 
-def estimate_at(corner, netlist_text, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
-    """The estimate of a netlist at a corner of the limits file."""
+def conditions_of(corner):
+    """The estimate's conditions at a corner of the limits file."""
     params = corner.params
     try:
-        conditions = equations.Conditions(corner.process, corner.vdd, corner.temp,
-                                          float(params["dvbl"]), float(params["cload"]), float(params["cbl"]))
+        return equations.Conditions(corner.process, corner.vdd, corner.temp,
+                                    float(params["dvbl"]), float(params["cload"]), float(params["cbl"]))
     except (KeyError, TypeError, ValueError) as error:
         raise CheckError(f"corner {corner.name} lacks a condition ({error})") from None
+
+
+def estimate_at(corner, netlist_text, lut_folder, kit="sky130", sense=SENSE, stimulus=STIMULUS):
+    """The estimate of a netlist at a corner of the limits file."""
+    conditions = conditions_of(corner)
     return equations.estimate(equations.Latch.read(netlist_text), conditions,
                               equations.Stimulus.read(sense, stimulus), equations.Tables(conditions, lut_folder, kit))
 

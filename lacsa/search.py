@@ -170,7 +170,6 @@ def resized(extracted_text, sizes, height_ratio=1.0):
         for device in fingers:
             roles[device.name] = role
 
-    lines = extracted_text.splitlines()
     replaced, terminals = {}, {}
     for first, last, statement in circuit.spans(extracted_text):
         kind = statement[0].lower()
@@ -211,16 +210,8 @@ def resized(extracted_text, sizes, height_ratio=1.0):
         if factors:
             tokens[3] = f"{circuit.number(tokens[3], f'line {first}') * math.prod(factors) ** (1 / len(factors)):.6g}"
 
-    out, index = [], 0
-    while index < len(lines):
-        if index + 1 in replaced:
-            last, tokens = replaced[index + 1]
-            out.append(" ".join(tokens))
-            index = last
-        else:
-            out.append(lines[index])
-            index += 1
-    return "\n".join(out) + "\n"
+    return circuit.rewritten(extracted_text, {first: (last, [" ".join(tokens)])
+                                              for first, (last, tokens) in replaced.items()})
 
 
 # ----------------------------------------------------------------------------
@@ -337,13 +328,7 @@ class Evaluator:
         self.pool.shutdown()
 
     def conditions(self, name):
-        corner = self.corners[name]
-        try:
-            params = corner.params
-            return equations.Conditions(corner.process, corner.vdd, corner.temp, float(params["dvbl"]),
-                                        float(params["cload"]), float(params["cbl"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SearchError(f"corner {name} lacks a condition ({error})") from None
+        return predict.conditions_of(self.corners[name])
 
     def offset(self, netlist_text, corner):
         conditions = self.conditions(corner)
@@ -439,10 +424,11 @@ def equation_seeds(base, extracted_text, evaluator, lut_folder, kit="sky130"):
     """The equations' sizings, against the node capacitances of the base sizing's trial netlist."""
     corner = AGED_CORNERS[0]
     conditions = evaluator.conditions(corner)
-    latch = equations.Latch.read(resized(extracted_text, base["devices"]))
+    trial = resized(extracted_text, base["devices"])
+    latch = equations.Latch.read(trial)
     tables = equations.Tables(conditions, lut_folder, kit, between=True)
     offset_row = evaluator.rows["offset"]
-    lag = evaluator.offset(resized(extracted_text, base["devices"]), OFFSET_CORNERS[0]).lag
+    lag = evaluator.offset(trial, OFFSET_CORNERS[0]).lag
     budget = design.Budget(offset=1e-3 * offset_row.limit * (1 - MARGIN), lag=LAG, restore=RESTORE,
                            output=OUTPUT * evaluator.rows["delay"].limit * (1 - MARGIN) * 1e-12)
     found = []

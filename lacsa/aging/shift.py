@@ -27,7 +27,6 @@ def with_gate_sources(text, shifts=None):
     Returns the new text and the transistors in netlist order.
     """
     shifts = {name.lower(): value for name, value in (shifts or {}).items()}
-    lines = text.splitlines()
     devices, replaced = [], {}
     for first, last, statement in circuit.spans(text):
         if statement[0] not in "xX":
@@ -44,19 +43,7 @@ def with_gate_sources(text, shifts=None):
         raise circuit.NetlistError(f"no transistor named {sorted(shifts)[0]} to shift")
     if not devices:
         raise circuit.NetlistError("the netlist has no kit transistor to shift")
-
-    out, index = [], 0
-    while index < len(lines):
-        number = index + 1
-        if number in replaced:
-            last, new = replaced[number]
-            out += [line for line in lines[index + 1:last] if not line.startswith("+")]
-            out += new
-            index = last
-        else:
-            out.append(lines[index])
-            index += 1
-    return "\n".join(out) + "\n", devices
+    return circuit.rewritten(text, replaced), devices
 
 
 def alter_lines(devices, shifts, instances):

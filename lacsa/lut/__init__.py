@@ -138,6 +138,8 @@ class Table:
         key = (quantity, round(w, 6), round(l, 6))
         if key not in self.blended:
             weights = geometry_weights(self.widths, self.lengths, w, l, self.path, self.between)
+            if len(weights) == 1:
+                return self.data[quantity][weights[0][0]]
             self.blended[key] = sum(weight * self.data[quantity][index] for index, weight in weights)
         return self.blended[key]
 
