@@ -234,7 +234,33 @@ The project's own rows of the same run are listed below.
 
 The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
-Other mismatch draws read higher than signoff's 30 samples, as section 9 shows. With 30 samples of ``signoff sim signoff/latch_sa.toml offset --seed 1 --samples 30`` the offset sigma read 7.7 mV to 8.9 mV over the 21 corners, and with the 30 samples of ``make offset-check`` it read 10.8 mV to 12.6 mV.
+Other mismatch draws on the same extracted netlist read well above the 9.47 mV of row 2, which is the sigma of signoff's 30 samples. The table below gives the sigma of other seeds from ``signoff sim signoff/latch_sa.toml offset --corner C --samples N --seed S``, run on the extraction of the committed layout at commit 893b0d9. The draws of 100 samples or more read 11.1 mV to 12.0 mV, and row 2 is judged against those in the sizing search and the pre-commit check of section 9, not against signoff's 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Samples
+     - Corner
+     - Sigma (mV)
+   * - 1226
+     - 60
+     - ss_lv_cold
+     - 13.24
+   * - 1227
+     - 100
+     - ss_lv_cold
+     - 12.04
+   * - 1227
+     - 100
+     - tt
+     - 11.08
+   * - 1228
+     - 500
+     - ss_lv_cold
+     - 11.87
+
+The 500 samples of ``make offset-500`` (section 9) read 11.89 mV at ss_lv_cold and at most 11.89 mV at every corner, and the 30 samples of ``make offset-check`` read 10.8 mV to 12.6 mV.
 
 7 Delay estimate
 ================
@@ -437,9 +463,15 @@ The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the 
 
 The threshold shift of every transistor follows section II.B of the reference. Interface traps grow as t^(1/6) under stress (equation 1) and relax with xi = 0.5 (equation 2), and the shift is proportional to the traps, with chi = 1 for NBTI on a PMOS and chi = 0.5 for PBTI on an NMOS (equation 3). The one constant of the model is calibrated so that a PMOS under stress for the whole lifetime of 10 years shifts by dvth_nbti_eol, which is 30 mV at every corner of the specification. A fully stressed NMOS then shifts by 15 mV.
 
-A transistor is under stress while its gate-to-channel voltage in the on direction exceeds VDD/2. The channel end that stresses it more is taken at each instant (the lower of drain and source for an NMOS, the higher for a PMOS), because a pass device turns round within a cycle. The activity factor gamma is the stressed fraction of one period of a workload transient, and the shift is gamma times the full-stress shift of the device's type. A PMOS stressed half the time therefore shifts by 15.0 mV, however many cycles the transient holds. Equations 1 and 2 set only the calibration, because applied cycle by cycle and extrapolated they would give a weight that depends on the number of simulated cycles.
+A transistor is under stress while its gate-to-channel voltage in the on direction exceeds VDD/2. The channel end that stresses it more is taken at each instant (the lower of drain and source for an NMOS, the higher for a PMOS), because a pass device turns round within a cycle. The activity factor gamma is the stressed fraction of one period of a workload transient.
 
-Each shift is applied in ngspice by a voltage source in series with the gate, which lowers the gate drive of an NMOS and raises the gate of a PMOS by the shift. The kit's model files are not changed, and the same sources are inserted in the schematic and in the extracted netlist.
+What is applied is the following:
+
+* Equation 3 with gamma. The shift of a device is gamma times the full-stress shift of its type, so a PMOS stressed half the time shifts by 15.0 mV at the end of life, however many cycles the transient holds.
+* Equation 1 for the age. Every shift is taken at an age of use through t^(1/6) from the calibration at 10 years. ``python -m lacsa.aging --age YEARS`` sets the age, from more than 0 up to the lifetime, which is the default. An age of 10/64 years halves every shift. Every row is taken at the end of life.
+* Equation 2 in no row. Relaxation within a read cycle is already in gamma, which counts only the stressed time. Applied cycle by cycle and extrapolated to the lifetime, equation 2 would give a weight that depends on the number of simulated cycles (finding R1 of the design review). It is kept for the study of recovery after stress, which is not run yet.
+
+Each shift is applied in ngspice by a voltage source in series with the gate, which lowers the gate drive of an NMOS and raises the gate of a PMOS by the shift. The kit's model files are not changed, and the same sources are inserted in the schematic and in the extracted netlist. After each alter, ngspice prints the value that every source holds in both instances, and the run fails when one differs from what was set or is missing. Rows 6a and 6b and the applied shifts of section 8.3 are read from those values.
 
 8.2 Workloads
 -------------
@@ -482,12 +514,12 @@ The activity factors are taken over one period of the data (two cycles for alter
 
 The aged bench is the command bench aged of the signoff configuration (``python -m lacsa.aging``). At each corner it runs the four workload transients on the extracted netlist and turns the activity factors into shifts. One ngspice session then runs the measured cycle of the sense bench fresh, and once for each workload and for the full-stress run, with the gate sources set by alter between the cycles. Row 6 is the largest increase of one polarity against the same polarity fresh over the five runs. Row 6c is the least increase of the worse-polarity delay, as row 1 takes it.
 
-The table below gives the fresh delays and, for each run, the larger increase (%) of the two polarities. It is from the command bench aged in the clean-clone CI run of commit b4b40e9.
+Row 3 is taken at the fresh delay + 100 ps, because the reference fixes its sensing time from the run without BTI (section III.B). Row aged_vsense holds the aged circuit to it. In each aged run the sensing voltage of each polarity is read at that polarity's fresh delay + 100 ps, and the figure is the least over the five runs of the worse polarity's voltage, over VDD. A polarity whose fresh delay reaches the 1000 ps window of the sense bench fails the corner, because its aging can't be judged.
+
+The table below gives the fresh delays, the larger increase (%) of the two polarities in each run, and the sensing voltage fresh and after aging. It is from ``python -m lacsa.aging --netlist build/extracted/latch_sa.spice``, run outside signoff on the extraction of the committed layout with the code of this section.
 
 .. list-table::
    :header-rows: 1
-
-Under constant data only one side of the latch ages, so the polarity that the workload reads slows and the other speeds up. The table below gives that aged offset as the change of each polarity's delay (%), and the shift of the most aged device of each type over the four workloads, from the same run. At every corner the most aged PMOS is Mtop in the hold workload, because it is stressed while SAE is high. The most aged NMOS is MoutN in the zeros workload (and MoutbN in ones), whose gate stays high for the whole cycle.
 
    * - Corner
      - Fresh a (ps)
@@ -499,6 +531,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - Full
      - Row 6
      - Row 6c
+     - Row 3 fresh (VDD)
+     - Row 3 aged (VDD)
    * - tt_lv_cold
      - 227.6
      - 227.7
@@ -509,6 +543,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 4.85
      - 4.85
      - 1.24
+     - 0.935
+     - 0.906
    * - tt_lv_hot
      - 229.4
      - 229.8
@@ -519,6 +555,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 3.82
      - 3.82
      - 0.94
+     - 0.936
+     - 0.918
    * - ss_lv_cold
      - 267.4
      - 267.5
@@ -529,6 +567,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 5.07
      - 5.07
      - 1.35
+     - 0.912
+     - 0.871
    * - ss_lv_hot
      - 270.5
      - 270.9
@@ -539,6 +579,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 3.86
      - 3.86
      - 0.97
+     - 0.918
+     - 0.893
    * - ff_lv_cold
      - 194.8
      - 194.9
@@ -549,6 +591,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 4.64
      - 4.64
      - 1.14
+     - 0.953
+     - 0.933
    * - ff_lv_hot
      - 196.8
      - 197.3
@@ -559,6 +603,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 3.79
      - 3.79
      - 0.92
+     - 0.951
+     - 0.937
    * - sf_lv_cold
      - 238.5
      - 238.7
@@ -569,6 +615,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 5.57
      - 5.57
      - 1.46
+     - 0.907
+     - 0.863
    * - sf_lv_hot
      - 226.7
      - 227.1
@@ -579,6 +627,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 4.05
      - 4.05
      - 1.01
+     - 0.925
+     - 0.904
    * - fs_lv_cold
      - 224.4
      - 224.5
@@ -589,6 +639,8 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 4.45
      - 4.45
      - 1.12
+     - 0.951
+     - 0.930
    * - fs_lv_hot
      - 235.8
      - 236.2
@@ -599,14 +651,281 @@ Under constant data only one side of the latch ages, so the polarity that the wo
      - 3.70
      - 3.70
      - 0.90
+     - 0.943
+     - 0.926
+
+
+Under constant data only one side of the latch ages, so the polarity that the workload reads slows and the other speeds up. The table below gives that aged offset as the change of each polarity's delay (%), and the device shifted most over the four workloads of each type, with its shift as ngspice held it, from the same run. At every corner the most aged PMOS is Mtop in the hold workload, because it is stressed while SAE is high. The most aged NMOS is MoutN in the zeros workload (and MoutbN in ones), whose gate stays high for the whole cycle. These two shifts are held as own rows at ss_lv_cold (15.0 mV and 27.0 mV within 0.5 mV), so that a fault in the weighting of the workloads can't pass unseen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Zeros a (%)
+     - Zeros b (%)
+     - Ones a (%)
+     - Ones b (%)
+     - Most aged PMOS (mV)
+     - Most aged NMOS (mV)
+   * - tt_lv_cold
+     - +3.66
+     - -0.90
+     - -0.90
+     - +3.66
+     - Mtop 27.02 in hold
+     - MoutN 15.00 in zeros
+   * - tt_lv_hot
+     - +2.84
+     - -0.79
+     - -0.78
+     - +2.86
+     - Mtop 27.00 in hold
+     - MoutN 15.00 in zeros
+   * - ss_lv_cold
+     - +3.91
+     - -0.89
+     - -0.89
+     - +3.91
+     - Mtop 27.02 in hold
+     - MoutN 15.00 in zeros
+   * - ss_lv_hot
+     - +2.93
+     - -0.80
+     - -0.78
+     - +2.95
+     - Mtop 27.01 in hold
+     - MoutN 15.00 in zeros
+   * - ff_lv_cold
+     - +3.41
+     - -0.88
+     - -0.87
+     - +3.42
+     - Mtop 27.02 in hold
+     - MoutN 15.00 in zeros
+   * - ff_lv_hot
+     - +2.73
+     - -0.75
+     - -0.73
+     - +2.75
+     - Mtop 27.00 in hold
+     - MoutN 15.00 in zeros
+   * - sf_lv_cold
+     - +4.24
+     - -0.97
+     - -0.96
+     - +4.25
+     - Mtop 27.02 in hold
+     - MoutN 15.00 in zeros
+   * - sf_lv_hot
+     - +3.09
+     - -0.86
+     - -0.85
+     - +3.11
+     - Mtop 27.01 in hold
+     - MoutN 15.00 in zeros
+   * - fs_lv_cold
+     - +3.26
+     - -0.78
+     - -0.78
+     - +3.26
+     - Mtop 27.01 in hold
+     - MoutN 15.00 in zeros
+   * - fs_lv_hot
+     - +2.66
+     - -0.70
+     - -0.68
+     - +2.67
+     - Mtop 27.00 in hold
+     - MoutN 15.00 in zeros
+
 
 8.4 Estimate of the aged increase
 ---------------------------------
 
-The aged bench also holds the estimate of section 7 to every run, for the polarity that slows the most. Each entry below gives ngspice's increase and the estimate (%), with the worst error of the corner, from the same run. The limit of the error is 35 %.
+The aged bench also holds the estimate of section 7 to every run at all 21 corners, for the polarity that slows the most. The estimate has two parts. Equation 4 takes each latch pair at the mean of its two shifts, and the aged offset runs the transient of section 7 again with half of each pair's difference added to one threshold and taken from the other. Under constant data the pairs age unequally, and equation 4 alone falls well short of ngspice. At ss_lv_cold under constant zeros it reads 2.44 % against ngspice's 3.91 % after extraction (2.50 % against 4.27 % on the schematic), and the aged offset adds 1.33 %. Under balanced data, the hold workload and full stress the pairs age alike and the aged offset is zero.
+
+The table below gives, for the zeros workload and the full-stress run, ngspice's increase and the estimate (%), with the worst error of the corner over the five runs, from the same run. The limit of the error is 35 %.
 
 .. list-table::
    :header-rows: 1
+
+   * - Corner
+     - Zeros, ngspice
+     - Zeros, equation 4
+     - Zeros, aged offset
+     - Zeros, estimate
+     - Full, ngspice
+     - Full, estimate
+     - Worst error (%)
+   * - tt
+     - 2.60
+     - 1.35
+     - 1.17
+     - 2.52
+     - 3.43
+     - 3.51
+     - 3.8 (ones)
+   * - tt_lv_cold
+     - 3.66
+     - 2.23
+     - 1.32
+     - 3.55
+     - 4.85
+     - 5.17
+     - 6.6 (full)
+   * - tt_lv_hot
+     - 2.84
+     - 1.34
+     - 1.29
+     - 2.63
+     - 3.82
+     - 3.58
+     - 10.6 (balanced)
+   * - tt_hv_cold
+     - 2.27
+     - 1.25
+     - 1.02
+     - 2.27
+     - 3.04
+     - 3.26
+     - 7.3 (full)
+   * - tt_hv_hot
+     - 2.02
+     - 0.90
+     - 1.05
+     - 1.95
+     - 2.68
+     - 2.54
+     - 10.2 (hold)
+   * - ss_lv_cold
+     - 3.91
+     - 2.44
+     - 1.33
+     - 3.77
+     - 5.07
+     - 5.42
+     - 6.9 (full)
+   * - ss_lv_hot
+     - 2.93
+     - 1.41
+     - 1.27
+     - 2.68
+     - 3.86
+     - 3.69
+     - 8.6 (zeros)
+   * - ss_hv_cold
+     - 2.31
+     - 1.32
+     - 1.06
+     - 2.38
+     - 3.10
+     - 3.37
+     - 8.8 (full)
+   * - ss_hv_hot
+     - 2.05
+     - 0.93
+     - 1.00
+     - 1.93
+     - 2.68
+     - 2.60
+     - 7.8 (hold)
+   * - ff_lv_cold
+     - 3.41
+     - 2.03
+     - 1.27
+     - 3.30
+     - 4.64
+     - 4.89
+     - 5.3 (full)
+   * - ff_lv_hot
+     - 2.73
+     - 1.24
+     - 1.23
+     - 2.47
+     - 3.79
+     - 3.40
+     - 15.3 (balanced)
+   * - ff_hv_cold
+     - 2.22
+     - 1.18
+     - 1.01
+     - 2.20
+     - 3.01
+     - 3.14
+     - 4.4 (full)
+   * - ff_hv_hot
+     - 1.98
+     - 0.85
+     - 1.15
+     - 2.00
+     - 2.67
+     - 2.45
+     - 14.4 (hold)
+   * - sf_lv_cold
+     - 4.24
+     - 2.80
+     - 1.39
+     - 4.19
+     - 5.57
+     - 6.02
+     - 9.2 (hold)
+   * - sf_lv_hot
+     - 3.09
+     - 1.52
+     - 1.33
+     - 2.85
+     - 4.05
+     - 3.84
+     - 11.2 (balanced)
+   * - sf_hv_cold
+     - 2.45
+     - 1.45
+     - 1.03
+     - 2.49
+     - 3.30
+     - 3.62
+     - 9.4 (full)
+   * - sf_hv_hot
+     - 2.13
+     - 0.99
+     - 1.08
+     - 2.07
+     - 2.79
+     - 2.69
+     - 9.5 (hold)
+   * - fs_lv_cold
+     - 3.26
+     - 1.87
+     - 1.24
+     - 3.11
+     - 4.45
+     - 4.63
+     - 4.7 (ones)
+   * - fs_lv_hot
+     - 2.66
+     - 1.19
+     - 1.17
+     - 2.37
+     - 3.70
+     - 3.36
+     - 13.0 (hold)
+   * - fs_hv_cold
+     - 2.13
+     - 1.12
+     - 0.99
+     - 2.11
+     - 2.88
+     - 3.02
+     - 4.8 (full)
+   * - fs_hv_hot
+     - 1.94
+     - 0.82
+     - 1.01
+     - 1.82
+     - 2.61
+     - 2.41
+     - 12.1 (hold)
+
 
 8.5 Aged-delay test
 -------------------
@@ -1034,7 +1353,7 @@ The estimates below are read from the device tables. A geometry between the swep
      - The switched capacitances of the latch nodes, BOT, TOP, the outputs and loads, the enable gates and the wiring, in a sense step and a restore step. Short-circuit and crowbar current are left out.
      - 100.8 fJ against the sense bench's 106.0 fJ at ff, 1.98 V and 125 C on the schematic (tests/test_leakage_energy.py)
 
-At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw.
+At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw. Its target of 12.75 mV (row 2 with 15 % margin) is judged against the draws of 100 samples or more in section 6 (11.1 mV to 12.0 mV for the hand sizing) and the 500 samples of section 9, not against the 9.47 mV of signoff's 30 samples. The estimate's 12.18 mV for the hand sizing lies 2.6 % above the 11.87 mV and 11.89 mV of the two 500-sample draws at ss_lv_cold, so it ranks a sizing by the offset that many draws show.
 
 10.3 Seeded and unseeded runs
 -----------------------------

@@ -24,7 +24,7 @@ The table below gives each finding, the fix that was taken and the test or run t
    * - R1
      - Aging weight from equations 1 and 2 applied cycle by cycle depends on the workload length, so row 6 reads about 0 %.
      - high
-     - The shift is gamma times the full-stress shift. Equations 1 and 2 only calibrate the lifetime.
+     - The shift is gamma times the full-stress shift. Equation 1 calibrates the lifetime and takes every shift at its age, and equation 2 enters no row (finding G3).
      - tests/test_aging_model.py (test_half_duty_gives_half_the_full_shift: 15.0 mV and 7.5 mV at 50 % duty, equal for 10 and 1,000 cycles). Rows 6a and 6b at the ten 1.62 V corners.
    * - R2
      - Mdown at a quarter width decides wrong, and a delay measure that finds no crossing voids the run.
@@ -183,3 +183,63 @@ The cases below were found by trying the tool as a new user would, reading its c
      - The history bench had no test of its own.
      - At tt, 1.62 V and -40 C on the schematic, 2.0 ns of precharge left 0.0012 mV and both reads right, and 0.5 ns left 116.6 mV and a wrong read.
      - tests/test_benches.py runs both.
+
+6 Findings of the review of the tables, estimate and aging work
+===============================================================
+
+The landed aging and prediction code was read and probed a second time, and the full-stress increase was simulated with an independent deck, which agreed with the aged bench (5.98 % against 5.43 % at ss, 1.62 V and -40 C on the schematic). The findings below are in what the checks read, report and plant. Each row names the case that failed before its fix and the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Fault predicted_delay_doubled doubled the delay before equation 4 took its phase shares, so the shares summed to 0.5 and the aged error also left 35 % (51.1 % at tt). With the fresh comparison broken the entry would still have passed.
+     - high
+     - The patch doubles only the stored delay of each polarity, after the shares are taken. The miss line of the prediction check names the figure that missed, and each fault entry's text matches only its own figure (fresh delay or aged increase).
+     - tests/test_predict.py applies each patch to a copy and runs the check at tt. With predicted_delay_doubled the fresh error reads 105.9 % and the aged error 2.2 %, and the line names the fresh delay alone. With equation_4_doubled the line names the aged increase alone. Fault entries predicted_delay_doubled and equation_4_doubled of the signoff configuration.
+   * - G2
+     - Rows 6a and 6b printed the model's constants, so a copy that scaled every applied workload shift by 0.1 passed the aged bench and every aging test, and chi_swapped tripped only a constant.
+     - high
+     - Every gate source's value is printed by ngspice after its alter, in every run and in both instances, and the run fails when a value differs from what was set or is missing. Rows 6a and 6b read the full-stress run's values, and fail when the sources of one type disagree. The shifts of MoutN under constant zeros and of Mtop under the hold workload are own rows at ss_lv_cold (15.0 mV and 27.0 mV, each within 0.5 mV).
+     - tests/test_aging_bench.py: a source that holds another value, a source that was not printed, and an alter sent to a source that is not in the circuit each fail. Rows 6a and 6b follow the full-stress run, not the model. Fault entry applied_shift_tenth plants the 0.1 scale on a copy and must fail own row applied_shift_moutn. Fault entry chi_swapped now trips row 6b on the value that ngspice held.
+   * - G3
+     - The lifetime option changed no figure (1, 10 and 30 years printed the same tables), and the datasheet said that equations 1 and 2 set the calibration.
+     - medium
+     - The option is now ``--age`` (years, more than 0 and at most the 10-year lifetime, which is the default). Each shift is taken at that age through equation 1. Datasheet section 8.1 says what is applied, and that equation 2 enters no row.
+     - tests/test_aging_model.py: an age of 10/64 years halves every shift. tests/test_aging_bench.py: the same age halves the most aged devices' shifts that ngspice holds, and ages of 0, below 0, past 10 years or not a number fail.
+   * - G4
+     - The aged bench's equation 4 column was equation 4 plus the aged offset. Under constant data at ss_lv_cold on the schematic, equation 4 alone reads 2.50 % against ngspice's 4.27 %.
+     - medium
+     - Equation 4, the aged offset and their sum are printed as separate columns and figures.
+     - tests/test_aging_bench.py (the sum of the two printed parts equals the estimate). Datasheet section 8.4.
+   * - G5
+     - The estimate of the aged increase was held after extraction only at the ten 1.62 V corners.
+     - medium
+     - Own row prediction_workloads holds at all 21 corners. Rows 6 to 6c and aged_vsense stay at 1.62 V.
+     - Own row prediction_workloads of the signoff configuration.
+   * - G6
+     - A polarity that never switched fresh read 1000 ps in both runs, so row 6c read 0 and passed at that corner.
+     - medium
+     - The aged bench and the prediction check fail a corner at which a polarity's fresh delay reaches the bench's window, naming the polarity.
+     - tests/test_aging_bench.py: a latch with 100 ohm from OUTB (or OUT) to VSS fails the aged bench and names polarity a (or b). The window pick is tested just inside and at the window for each polarity.
+   * - G7
+     - Row 3 is taken at the fresh delay + 100 ps, as the reference fixes its sensing time for an aged circuit, but no row held the aged circuit to it.
+     - medium
+     - The aged bench prints vsense_ratio, the least over the workloads and the full-stress run of the worse polarity's sensing voltage at its fresh delay + 100 ps, over VDD. It is locked row aged_vsense at the ten 1.62 V corners.
+     - Row aged_vsense. tests/test_aging_bench.py holds the fresh cycle of the aged session to the sense bench's vsense_ratio within 0.01 at tt on the schematic, and the least pick in both orders.
+   * - G8
+     - On sizings inside the search's ranges but far from the committed one, the estimate read up to about 17 % short on the fresh delay and 40 % on the aged increase.
+     - medium
+     - Twelve sizings drawn across the search's ranges with a fixed seed are committed, and ``make predict-space`` holds the estimate to ngspice on each at tt, ss_lv_hot and ff_hv_cold on the schematic, outside CI.
+     - ``make predict-space``. Datasheet section 7 gives its table and each miss with its cause.
+   * - G9
+     - Other mismatch draws read well above signoff's 30 samples (11.9 mV of 500 samples at ss_lv_cold against 9.47 mV).
+     - medium
+     - The datasheet gives the other draws in section 6, and the search's offset estimate is judged against the 500-sample figures.
+     - ``make offset-500`` and ``make offset-check``, and the runs of datasheet section 6.

@@ -106,7 +106,12 @@ def simulate(header, netlist_text, folder, pmos_shift, sense=SENSE):
     """(fresh, aged) worse-polarity delays (s) from one ngspice session."""
     found = delays.simulate(header, netlist_text, folder,
                             {"aged": lambda devices: shifts_for(devices, pmos_shift)}, sense)
-    return max(found[delays.FRESH]), max(found["aged"])
+    fresh = found[delays.FRESH]
+    stuck = [polarity for polarity, delay in zip("ab", fresh.delays) if delay >= fresh.window * (1 - 1e-9)]
+    if stuck:
+        raise CheckError(f"{folder}: polarity {stuck[0]} does not switch within the "
+                         f"{1e12 * fresh.window:.0f} ps window fresh, so the estimate can't be judged")
+    return max(fresh.delays), max(found["aged"].delays)
 
 
 def conditions_of(corner):
@@ -240,11 +245,21 @@ def main(argv=None):
             spice.SimulationError) as error:
         print(f"lacsa.predict: {error}", file=sys.stderr)
         return 1
-    misses = [result.corner for result in results if not result.met]
-    if misses:
-        print(f"lacsa.predict: {len(misses)} corner(s) outside {LIMIT_PCT:g} %: {', '.join(misses)}", file=sys.stderr)
-        return 1
-    return 0
+    lines = misses(results)
+    for line in lines:
+        print(f"lacsa.predict: {line}", file=sys.stderr)
+    return 1 if lines else 0
+
+
+def misses(results):
+    """One line for each figure that leaves the limit, naming the figure and its corners."""
+    lines = []
+    for figure, error in (("fresh delay", lambda result: result.fresh_error),
+                          ("aged increase", lambda result: result.aged_error)):
+        missed = [f"{result.corner} ({error(result):.1f} %)" for result in results if error(result) > LIMIT_PCT]
+        if missed:
+            lines.append(f"{figure} outside {LIMIT_PCT:g} % at {', '.join(missed)}")
+    return lines
 
 
 if __name__ == "__main__":

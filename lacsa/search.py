@@ -73,8 +73,10 @@ ROWS = {
     "leakage":           ("leak.idle_na",               LEAK_CORNERS, 0.0),
     "aged_delay":        ("aged.delay_increase_pct",    AGED_CORNERS, 0.0),
     "aged_never_faster": ("aged.min_increase_pct",      AGED_CORNERS, None),
+    "aged_vsense":       ("aged.vsense_ratio",          AGED_CORNERS, 1.0),
 }
-STAGES = (("offset", "delay", "vsense", "restoration", "energy", "leakage"), ("aged_delay", "aged_never_faster"))
+STAGES = (("offset", "delay", "vsense", "restoration", "energy", "leakage"),
+          ("aged_delay", "aged_never_faster", "aged_vsense"))
 
 
 class SearchError(RuntimeError):
@@ -345,7 +347,8 @@ class Evaluator:
         entry = self.corners[corner]
         header = spice.header(entry.process, entry.vdd, entry.temp, entry.params)
         result = aged_bench.measure(entry, netlist_path, header, folder, None)
-        return {"delay_increase_pct": result.delay_increase, "min_increase_pct": result.min_increase}
+        return {"delay_increase_pct": result.delay_increase, "min_increase_pct": result.min_increase,
+                "vsense_ratio": result.vsense_ratio}
 
     def stage_jobs(self, stage, netlist_path, folder):
         """{(bench, corner): callable} of a stage."""

@@ -36,26 +36,28 @@ ROLES = {
 }
 
 
-def synthetic(name, fresh, aged, predicted=(0.0, 0.0), shifts=None):
-    """A run from delays in ps of polarities a and b, and equation 4's increases in %."""
+def synthetic(name, fresh, aged, predicted=(0.0, 0.0), shifts=None, offset=(0.0, 0.0), vsense=0.9):
+    """A run from delays in ps of polarities a and b, equation 4's increases and the aged offsets in %."""
     return bench.Run(name, tuple(1e-12 * value for value in fresh), tuple(1e-12 * value for value in aged),
-                     shifts or {}, {"a": predicted[0] / 100, "b": predicted[1] / 100})
+                     shifts or {}, {"a": predicted[0] / 100, "b": predicted[1] / 100},
+                     {"a": offset[0] / 100, "b": offset[1] / 100}, vsense)
 
 
-def slowed(name, fresh, percent, predicted=(0.0, 0.0), shifts=None):
+def slowed(name, fresh, percent, predicted=(0.0, 0.0), shifts=None, offset=(0.0, 0.0), vsense=0.9):
     """A run whose polarities a and b change by percent[0] and percent[1] %."""
     aged = tuple(delay * (1 + change / 100) for delay, change in zip(fresh, percent))
-    return synthetic(name, fresh, aged, predicted, shifts)
+    return synthetic(name, fresh, aged, predicted, shifts, offset, vsense)
 
 
 def mirrored(run):
     """The same run with polarities a and b swapped."""
     return bench.Run(run.name, run.fresh[::-1], run.aged[::-1], run.shifts,
-                     {"a": run.predicted["b"], "b": run.predicted["a"]})
+                     {"a": run.equation_4["b"], "b": run.equation_4["a"]},
+                     {"a": run.aged_offset["b"], "b": run.aged_offset["a"]}, run.vsense_ratio)
 
 
 def corner(*runs, roles=ROLES):
-    return bench.Aged("tt", MODEL, tuple(runs), roles)
+    return bench.Aged("tt", MODEL, tuple(runs), roles, 0.95)
 
 
 def orders(*runs):
@@ -135,7 +137,14 @@ def test_deck_runs_every_cycle_to_sae_fall_without_the_energy(shifted_devices):
     assert [part.split()[0] for part in aged] == ["zeros", "full"]
     for part in (fresh, *aged):
         assert part.count("tran 1p $&t_fall") == 1
-        assert part.count("print delay_a delay_b") == 1
+        for name in ("delay_a", "delay_b", "sensed_a", "sensed_b", "supply", "window"):
+            assert part.count(f"print {name}\n") == 1, name
+        for instance in delays.INSTANCES:
+            for device in shifted_devices:
+                assert part.count(f"print @v.{instance}.{shift.source_name(device)}[dc]\n") == 1
+
+    # the fresh delays are kept for the aged cycles' sensing voltage
+    assert fresh.count("set lacsa_fresh_a") == 1 and "set lacsa_fresh" not in "".join(aged)
     assert "tran 1p $&t_end" not in text and "integ" not in text
     assert text.count(".endc") == 1 and text.count(".end\n") == 1
     assert text.index("* corner header") < text.index(f".include {Path(SCHEMATIC).resolve()}")
@@ -293,7 +302,7 @@ def test_prediction_error_is_the_worst_run_for_the_polarity_that_slows_most(runs
 @pytest.mark.parametrize("still", [(0.0, 0.0), (-1.0, -0.5)], ids=["unchanged", "faster"])
 @pytest.mark.parametrize("first", [True, False], ids=["first", "last"])
 def test_a_run_without_increase_leaves_the_prediction_error_out(still, first):
-    judged = slowed("full", SKEWED, (3.0, 3.0), predicted=(3.3, 3.3))
+    judged = slowed("full", SKEWED, (3.0, 3.0), predicted=(3.3, 3.3), shifts={"XMtop": 0.03, "XMdown": 0.015})
     unjudged = slowed("hold", SKEWED, still, predicted=(1.0, 1.0), shifts={"XMtop": 0.01, "XMdown": 0.005})
     aged = corner(*((unjudged, judged) if first else (judged, unjudged)))
     assert unjudged.prediction_error is None
@@ -320,7 +329,7 @@ def test_prediction_error_just_inside_and_past_the_limit_both_ways(monkeypatch, 
     assert aged.prediction_error == pytest.approx(error)
     found, _, err = exit_of(monkeypatch, aged)
     assert found == code
-    assert ("1 corner(s) outside 35 %: tt" in err) is bool(code)
+    assert ("estimate of the aged increase outside 35 % at 1 corner(s): tt" in err) is bool(code)
 
 
 def test_a_corner_whose_runs_show_no_increase_fails(monkeypatch):
@@ -375,10 +384,11 @@ def test_corner_without_dvth_nbti_eol_fails(tmp_path, lut_folder):
     assert not (tmp_path / "tt").exists()
 
 
-@pytest.mark.parametrize("years", ["-1", "0"])
-def test_lifetime_that_is_not_positive_fails(tmp_path, years):
-    err = refused("--netlist", SCHEMATIC, "--corner", "tt", "--lifetime", years, "--folder", tmp_path)
-    assert f"a lifetime of {float(years):g} years" in err
+@pytest.mark.parametrize("years", ["-1", "0", "10.01", "30", "nan", "inf"])
+def test_an_age_that_is_not_positive_or_past_the_lifetime_fails(tmp_path, years):
+    err = refused("--netlist", SCHEMATIC, "--corner", "tt", "--age", years, "--folder", tmp_path)
+    assert f"--age {float(years):g}: an age of more than 0 and at most the lifetime of 10 years" in err
+    assert not (tmp_path / "tt").exists()
 
 
 def test_corner_not_in_the_limits_file_fails(tmp_path):
@@ -444,7 +454,7 @@ def table_rows(out):
     rows = {}
     for line in out.splitlines():
         words = line.split()
-        if len(words) == 8 and words[0] in WORKLOADS + [bench.FULL]:
+        if len(words) == 11 and words[0] in WORKLOADS + [bench.FULL]:
             rows[words[0]] = tuple(map(float, words[1:6]))
     return rows
 
@@ -484,16 +494,43 @@ def test_table_percentages_follow_from_its_delays(standalone):
         assert worse == pytest.approx(100 * (max(aged_a, aged_b) / max(fresh) - 1), abs=0.1), name
 
 
+def most_aged_mv(out):
+    """{PMOS, NMOS: mV} of the most aged devices of a printed table."""
+    return {match[1]: float(match[2]) for match in re.finditer(r"most aged (PMOS|NMOS): \S+ \(\w+\) ([\d.]+) mV", out)}
+
+
+def test_an_age_of_a_64th_of_the_lifetime_halves_the_shifts_that_ngspice_holds(standalone, lut_folder, tmp_path):
+    young = run_main(["--netlist", SCHEMATIC, "--corner", "tt", "--age", 10 / 64, "--lut", lut_folder,
+                      "--folder", tmp_path])
+    assert young[0] == 0, young[2]
+    old, halved = most_aged_mv(standalone[1]), most_aged_mv(young[1])
+    assert set(old) == {"PMOS", "NMOS"}
+    for kind in old:
+        assert halved[kind] == pytest.approx(old[kind] / 2, abs=0.01)
+
+
 def test_signoff_prints_every_figure(signoff):
     code, out, err = signoff
     assert code == 0 and err == "", err
     figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", out)}
-    for name in ("delay_increase_pct", "min_increase_pct", "eol_pmos_mv", "eol_nmos_mv", "applied_pmos_mv",
-                 "applied_nmos_mv", "prediction_error_pct"):
+    for name in ("delay_increase_pct", "min_increase_pct", "vsense_ratio", "fresh_vsense_ratio", "eol_pmos_mv",
+                 "eol_nmos_mv", "applied_pmos_mv", "applied_nmos_mv", "prediction_error_pct"):
         assert name in figures, name
     assert figures["eol_pmos_mv"] == pytest.approx(30.0)
     assert figures["eol_nmos_mv"] == pytest.approx(15.0)
     assert 0 < figures["applied_pmos_mv"] <= 30.0 and 0 < figures["applied_nmos_mv"] <= 15.0
+
+    # the applied shifts that the own rows hold at one corner, read back from ngspice
+    assert figures["shift_zeros_moutn_mv"] == pytest.approx(15.0, abs=0.5)
+    assert figures["shift_hold_mtop_mv"] == pytest.approx(27.0, abs=0.5)
+
+    # the estimate's parts add up, and the sensing voltage is the least over the aged runs
+    for name in WORKLOADS + [bench.FULL]:
+        assert figures[f"estimate_{name}_pct"] == pytest.approx(
+            figures[f"equation_4_{name}_pct"] + figures[f"aged_offset_{name}_pct"], abs=2e-5)
+    ratios = [figures[f"vsense_{name}_ratio"] for name in WORKLOADS + [bench.FULL]]
+    assert figures["vsense_ratio"] == pytest.approx(min(ratios))
+    assert 0.7 < figures["vsense_ratio"] < figures["fresh_vsense_ratio"] < 1
 
     increases = [value for name, value in figures.items() if re.fullmatch(r"increase_\w+_[ab]_pct", name)]
     assert len(increases) == 2 * (len(WORKLOADS) + 1)
@@ -510,8 +547,12 @@ EOL_SCRIPT = """
 import sys
 from lacsa.aging import bench, model
 roles = {"XMtop": ("Mtop", "p"), "XMdown": ("Mdown", "n")}
-run = bench.Run("zeros", (1e-10, 1e-10), (1.01e-10, 1e-10), {"XMtop": 0.01, "XMdown": 0.005}, {"a": 0.01, "b": 0.0})
-figures = dict(bench.figures(bench.Aged("tt", model.Model.calibrated(float(sys.argv[1])), (run,), roles)))
+calibrated = model.Model.calibrated(float(sys.argv[1]))
+full = {name: calibrated.full_stress(polarity) for name, (_, polarity) in roles.items()}
+runs = (bench.Run("zeros", (1e-10, 1e-10), (1.01e-10, 1e-10), {"XMtop": 0.01, "XMdown": 0.005}, {"a": 0.01, "b": 0.0},
+                  {"a": 0.0, "b": 0.0}, 0.9),
+        bench.Run("full", (1e-10, 1e-10), (1.02e-10, 1.02e-10), full, {"a": 0.02, "b": 0.02}, {"a": 0.0, "b": 0.0}, 0.9))
+figures = dict(bench.figures(bench.Aged("tt", calibrated, runs, roles, 0.95)))
 print(model.__file__)
 print(figures["eol_pmos_mv"], figures["eol_nmos_mv"])
 """
@@ -566,3 +607,127 @@ def test_chi_swapped_gives_60_mv_outside_row_6b(package_copies, row_6b, eol_shif
     pmos, nmos = eol_of(package_copies["chi_swapped"], eol_shift)
     assert (pmos, nmos) == (pytest.approx(30.0), pytest.approx(60.0))
     assert not row_6b[0] <= nmos <= row_6b[1]
+
+
+# ----------------------------------------------------------------------------
+# Shifts read back from ngspice
+# ----------------------------------------------------------------------------
+
+def held_lines(devices, values):
+    """print lines of ngspice for {transistor name: volts} in both instances."""
+    return "".join(f"@v.{instance}.{shift.source_name(device)}[dc] = {values[device.name]:.10e}\n"
+                   for instance in delays.INSTANCES for device in devices)
+
+
+def test_read_back_gives_what_ngspice_printed(shifted_devices):
+    values = {device.name: 0.001 * index for index, device in enumerate(shifted_devices)}
+    found = delays.held(held_lines(shifted_devices, values), shifted_devices, values, "tt zeros")
+    assert found == pytest.approx(values, abs=1e-12)
+
+
+@pytest.mark.parametrize("scale", [0.1, 0.99, 1.01, 10.0])
+def test_a_source_that_holds_another_value_than_was_set_fails(shifted_devices, scale):
+    values = {device.name: 0.015 for device in shifted_devices}
+    printed = dict(values, XMtop=0.015 * scale)
+    with pytest.raises(AgingError, match=r"tt zeros: ngspice holds .* V on v.xdut_a.vshift_xmtop, where 0.015 V"):
+        delays.held(held_lines(shifted_devices, printed), shifted_devices, values, "tt zeros")
+
+
+def test_a_source_that_ngspice_did_not_print_fails(shifted_devices):
+    values = {device.name: 0.015 for device in shifted_devices}
+    text = held_lines(shifted_devices, values).replace("@v.xdut_b.vshift_xmdown[dc]", "@v.xdut_b.vshift_xmdwn[dc]")
+    with pytest.raises(AgingError, match="ngspice printed no value of v.xdut_b.vshift_xmdown"):
+        delays.held(text, shifted_devices, values, "tt zeros")
+
+
+def test_an_alter_of_a_source_that_is_not_in_the_circuit_fails(monkeypatch, tmp_path):
+    # The alter of XMtop's source is sent to a name that the circuit lacks.
+    real = shift.alter_lines
+
+    def misnamed(devices, shifts, instances):
+        return [line.replace("vshift_xmtop ", "vshift_xmtopp ") for line in real(devices, shifts, instances)]
+
+    monkeypatch.setattr(shift, "alter_lines", misnamed)
+    header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})
+    with pytest.raises((AgingError, spice.SimulationError), match="vshift_xmtop"):
+        delays.simulate(header, Path(SCHEMATIC).read_text(), tmp_path,
+                        {"full": lambda devices: {device.name: 0.03 for device in devices}})
+
+
+SPREAD_RUNS = (
+    slowed("zeros", SKEWED, (2.0, -1.0), shifts={"XMtop": 0.012, "XMup": 0.020, "XMdown": 0.004, "XMoutN": 0.014}),
+    slowed("full",  SKEWED, (3.0, 3.0),  shifts={"XMtop": 0.030, "XMup": 0.029, "XMdown": 0.015, "XMoutN": 0.015}),
+)
+
+
+def test_full_stress_sources_of_one_type_that_disagree_fail():
+    aged = corner(*SPREAD_RUNS)
+    assert aged.full_stress("n") == pytest.approx(0.015)
+    with pytest.raises(AgingError, match="held 29.000 to 30.000 mV on the devices of polarity 'p'"):
+        aged.full_stress("p")
+
+
+def test_rows_6a_and_6b_follow_the_full_stress_run_not_the_model():
+    # MODEL gives 30 mV and 15 mV; the run held 25 mV and 20 mV.
+    runs = (SHIFTED_RUNS[0], slowed("full", SKEWED, (3.0, 3.0),
+                                    shifts={"XMtop": 0.025, "XMup": 0.025, "XMdown": 0.020, "XMoutN": 0.020}))
+    figures = dict(bench.figures(corner(*runs)))
+    assert figures["eol_pmos_mv"] == pytest.approx(25.0)
+    assert figures["eol_nmos_mv"] == pytest.approx(20.0)
+
+
+# ----------------------------------------------------------------------------
+# A polarity that never switches
+# ----------------------------------------------------------------------------
+
+def fresh_cycle(delay_a, delay_b):
+    return delays.Cycle((delay_a, delay_b), (1.5, 1.5), 1.62, 1e-9, {})
+
+
+@pytest.mark.parametrize("fresh, stuck", [((1e-9, 2e-10), "a"), ((2e-10, 1e-9), "b"), ((1e-9, 1e-9), "a")])
+def test_a_polarity_at_the_window_fails_the_corner_and_is_named(fresh, stuck):
+    with pytest.raises(AgingError, match=f"ss_lv_cold: polarity {stuck} does not switch within the 1000 ps window"):
+        bench.judged("ss_lv_cold", fresh_cycle(*fresh))
+
+
+def test_a_polarity_just_inside_the_window_is_judged():
+    bench.judged("ss_lv_cold", fresh_cycle(0.999e-9, 2e-10))
+    bench.judged("ss_lv_cold", fresh_cycle(2e-10, 0.999e-9))
+
+
+@pytest.mark.parametrize("output, stuck", [("OUTB", "a"), ("OUT", "b")])
+def test_a_latch_whose_output_never_rises_fails_the_aged_bench(tmp_path, output, stuck):
+    # 100 ohm to VSS inside the block holds that polarity's output low.
+    netlist = tmp_path / "stuck.spice"
+    text = Path(SCHEMATIC).read_text()
+    assert text.count("\n.ends") == 1
+    netlist.write_text(text.replace("\n.ends", f"\nRstuck {output} VSS 100\n.ends"))
+    entry = predict.read_corners()["tt"]
+    header = spice.header(entry.process, entry.vdd, entry.temp, entry.params)
+    with pytest.raises(AgingError, match=f"tt: polarity {stuck} does not switch within the 1000 ps window"):
+        bench.measure(entry, netlist, header, tmp_path / "runs", None, workloads=())
+
+
+# ----------------------------------------------------------------------------
+# Sensing voltage after aging
+# ----------------------------------------------------------------------------
+
+@orders(slowed("zeros", SKEWED, (2.0, -1.0), vsense=0.82), slowed("hold", SKEWED, (1.0, 1.0), vsense=0.91),
+        slowed("full", SKEWED, (3.0, 3.0), vsense=0.87))
+def test_aged_sensing_voltage_is_the_least_over_the_runs(runs):
+    assert corner(*runs).vsense_ratio == pytest.approx(0.82)
+
+
+def test_a_run_without_a_sensing_voltage_fails():
+    with pytest.raises(AgingError, match="a run has no sensing voltage"):
+        corner(slowed("zeros", SKEWED, (2.0, -1.0), vsense=None), slowed("full", SKEWED, (3.0, 3.0))).vsense_ratio
+
+
+def test_fresh_sensing_voltage_of_the_aged_session_agrees_with_the_sense_bench(tmp_path):
+    entry = predict.read_corners()["tt"]
+    deck = spice.bench_deck("benches/sense.sp", SCHEMATIC, entry.process, entry.vdd, entry.temp, entry.params)
+    sense = spice.values(spice.run(deck, tmp_path / "sense", "sense", may_fail=["cross_a", "cross_b"]))
+    header = spice.header(entry.process, entry.vdd, entry.temp, entry.params)
+    found = delays.simulate(header, Path(SCHEMATIC).read_text(), tmp_path / "aged", {})
+    assert found[delays.FRESH].vsense_ratio == pytest.approx(sense["vsense_ratio"], abs=0.01)
+    assert 1e12 * max(found[delays.FRESH].delays) == pytest.approx(sense["delay_ps"], rel=1e-3)

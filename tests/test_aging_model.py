@@ -2,7 +2,6 @@
 # test_aging_model.py    BTI model, activity factors and read workloads
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import math
 import re
 from pathlib import Path
@@ -88,10 +87,31 @@ def test_calibration_holds_at_its_own_lifetime():
     assert model.full_stress("n") == pytest.approx(0.015, abs=1e-12)
 
 
-def test_shorter_life_follows_equation_1():
+def test_shorter_age_follows_equation_1():
     # 30 mV * (1 / 10)^(1/6) = 20.44 mV after one year of a 10-year calibration
-    model = dataclasses.replace(Model.calibrated(EOL), lifetime=YEAR)
+    model = Model.calibrated(EOL, age=YEAR)
     assert model.full_stress("p") == pytest.approx(20.44e-3, abs=0.01e-3)
+
+
+def test_an_age_of_a_64th_of_the_lifetime_halves_every_shift():
+    # (1 / 64)^(1/6) = 1 / 2
+    young, old = Model.calibrated(EOL, age=10 / 64 * YEAR), Model.calibrated(EOL)
+    for polarity in ("p", "n"):
+        for gamma in (1.0, 0.9, 0.5, 0.1):
+            assert young.shift(polarity, gamma) == pytest.approx(old.shift(polarity, gamma) / 2, rel=1e-12)
+    assert young.full_stress("p") == pytest.approx(15.0e-3, abs=1e-12)
+    assert young.full_stress("n") == pytest.approx(7.5e-3, abs=1e-12)
+
+
+def test_the_age_defaults_to_the_lifetime():
+    assert Model.calibrated(EOL).age == LIFETIME
+    assert Model.calibrated(EOL, lifetime=5 * YEAR).age == 5 * YEAR
+
+
+@pytest.mark.parametrize("years", [10.001, 30, 0, -1, float("nan"), float("inf")])
+def test_an_age_past_the_lifetime_or_not_positive_fails(years):
+    with pytest.raises(AgingError, match="an age of"):
+        Model.calibrated(EOL, age=years * YEAR)
 
 
 # ----------------------------------------------------------------------------

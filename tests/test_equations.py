@@ -291,7 +291,8 @@ def test_aged_offset_follows_ngspice_on_the_schematic(schematic, tmp_path):
     header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})
     found = delays.simulate(header, text, tmp_path, {"diff": {name: split.get(name, 0.0) for name in names}})
 
-    simulated = {name: found["diff"][index] / found["fresh"][index] - 1 for index, name in enumerate("ab")}
+    simulated = {name: found["diff"].delays[index] / found["fresh"].delays[index] - 1
+                 for index, name in enumerate("ab")}
     assert simulated["a"] > 0 > simulated["b"]
     shifts = pair_shifts(Mdown=0.0038, MdownBar=-0.0038)
     for name in "ab":

@@ -2,7 +2,10 @@
 # test_predict.py    Prediction check against ngspice
 # ----------------------------------------------------------------------------
 
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -44,6 +47,20 @@ def test_table_names_the_worst_corner_of_each_error_in_either_order():
         worst = predict.table(results).splitlines()[-1]
         assert "worst fresh error 10.0 % at tt" in worst
         assert "worst aged error 25.0 % at ss_lv_cold" in worst
+
+
+@pytest.mark.parametrize("fresh, aged, lines", [
+    ((134.9, 5.396), (134.9, 5.396), []),
+    ((135.1, 5.396), (134.9, 5.396), ["fresh delay outside 35 % at first (35.1 %)"]),
+    ((134.9, 5.396), (134.9, 5.404), ["aged increase outside 35 % at second (35.1 %)"]),
+    ((64.9, 2.596), (134.9, 5.396), ["fresh delay outside 35 % at first (35.1 %)",
+                                     "aged increase outside 35 % at first (35.1 %)"]),
+])
+def test_each_miss_line_names_its_figure_alone(fresh, aged, lines):
+    first = predict.Result("first", 100.0, fresh[0], 4.0, fresh[1])
+    second = predict.Result("second", 100.0, aged[0], 4.0, aged[1])
+    assert predict.misses([first, second]) == lines
+    assert sorted(predict.misses([second, first])) == sorted(lines)
 
 
 # ----------------------------------------------------------------------------
@@ -123,3 +140,40 @@ def test_a_kit_without_tables_fails(tmp_path, lut_folder, capsys):
     assert predict.main(["--netlist", SCHEMATIC, "--corner", "tt", "--lut", str(lut_folder), "--kit", "nokit",
                          "--folder", str(tmp_path)]) == 1
     assert "no kit named 'nokit'" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Planted faults on a copy
+# ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def patched_check(tmp_path, lut_folder, fault):
+    """(exit code, stdout, stderr) of the check at tt on a copy of the project with a fault patch applied."""
+    copy = tmp_path / "copy"
+    for folder in ("lacsa", "benches", "cells", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / fault)], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, "-m", "lacsa.predict", "--netlist", SCHEMATIC, "--corner", "tt",
+                           "--lut", str(lut_folder), "--folder", str(tmp_path / "runs")], cwd=copy,
+                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(copy)))
+    return done.returncode, done.stdout, done.stderr
+
+
+def test_doubled_fresh_delay_misses_the_fresh_figure_alone(tmp_path, lut_folder):
+    code, out, err = patched_check(tmp_path, lut_folder, "predicted_delay_doubled.patch")
+    assert code == 1
+    row = out.splitlines()[1].split()
+    assert row[0] == "tt" and float(row[3]) > 35 and float(row[6]) <= 35
+    assert "fresh delay outside 35 % at tt" in err and "aged increase" not in err
+
+
+def test_doubled_equation_4_misses_the_aged_figure_alone(tmp_path, lut_folder):
+    code, out, err = patched_check(tmp_path, lut_folder, "equation_4_doubled.patch")
+    assert code == 1
+    row = out.splitlines()[1].split()
+    assert row[0] == "tt" and float(row[3]) <= 35 and float(row[6]) > 35
+    assert "aged increase outside 35 % at tt" in err and "fresh delay" not in err

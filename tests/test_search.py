@@ -325,7 +325,7 @@ def evaluator(tmp_path):
     found.runs = []
     found.offset = lambda text, corner: type("Offset", (), {"sigma": 10e-3})()
     found.aged = lambda path, corner, folder: found.runs.append(("aged", corner)) or {
-        "delay_increase_pct": 5.0, "min_increase_pct": 1.0}
+        "delay_increase_pct": 5.0, "min_increase_pct": 1.0, "vsense_ratio": 0.93}
     yield found
     found.close()
 

@@ -21,7 +21,7 @@ def run_corner(corner, netlist_path, header, folder, arguments):
     netlist_text = predict.read_netlist(netlist_path)
     return bench.measure(corner, netlist_path, header, folder,
                          predict.estimate_at(corner, netlist_text, arguments.lut, arguments.kit),
-                         arguments.lifetime * YEAR)
+                         arguments.age * YEAR)
 
 
 def run_signoff(arguments):
@@ -60,13 +60,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lacsa.aging",
                                      description="age latch_sa under its workloads and measure the delay it costs")
     predict.add_arguments(parser, "build/aging")
-    parser.add_argument("--lifetime", type=float, default=LIFETIME / YEAR,
-                        help="years at which the PMOS shift is dvth_nbti_eol (default: %(default)s)")
+    parser.add_argument("--age", type=float, default=LIFETIME / YEAR,
+                        help="years of use at which every shift is taken, at most the lifetime of "
+                             f"{LIFETIME / YEAR:g} years, at which a fully stressed PMOS shifts by "
+                             "dvth_nbti_eol (default: %(default)s)")
     arguments = parser.parse_args(argv)
 
     try:
-        if not arguments.lifetime > 0:
-            raise AgingError(f"a lifetime of {arguments.lifetime:g} years")
+        if not 0 < arguments.age <= LIFETIME / YEAR:
+            raise AgingError(f"--age {arguments.age:g}: an age of more than 0 and at most the lifetime of "
+                             f"{LIFETIME / YEAR:g} years is needed")
         if "SIGNOFF_CORNER" in os.environ and not arguments.corner:
             run_signoff(arguments)
             return 0
@@ -89,8 +92,8 @@ def main(argv=None):
         print(f"lacsa.aging: ngspice shows no increase in a run, so the estimate can't be judged at "
               f"{', '.join(unjudged)}", file=sys.stderr)
     if missed:
-        print(f"lacsa.aging: {len(missed)} corner(s) outside {bench.LIMIT_PCT:g} %: {', '.join(missed)}",
-              file=sys.stderr)
+        print(f"lacsa.aging: estimate of the aged increase outside {bench.LIMIT_PCT:g} % at {len(missed)} "
+              f"corner(s): {', '.join(missed)}", file=sys.stderr)
     return 1 if shortened or unjudged or missed else 0
 
 

@@ -43,22 +43,30 @@ def threshold_shift(trapped, chi, gamma, volts_per_trap):
 @dataclass(frozen=True)
 class Model:
     volts_per_trap: float   # the one constant, with traps counted in units of equation 1's prefactor
-    lifetime:       float   # s
+    lifetime:       float   # s, at which a fully stressed PMOS shifts by the calibration
+    age:            float   # s, at which every shift is taken
 
     @classmethod
-    def calibrated(cls, dvth_nbti_eol, lifetime=LIFETIME):
-        """The model whose PMOS under full stress for the lifetime shifts by dvth_nbti_eol (V)."""
+    def calibrated(cls, dvth_nbti_eol, lifetime=LIFETIME, age=None):
+        """The model whose PMOS under full stress for the lifetime shifts by dvth_nbti_eol (V).
+
+        Shifts are taken at age (the lifetime by default) through equation 1.
+        """
         if not lifetime > 0 or not math.isfinite(lifetime):
             raise AgingError(f"a lifetime of {lifetime:g} s")
         if not dvth_nbti_eol > 0 or not math.isfinite(dvth_nbti_eol):
             raise AgingError(f"an end-of-life PMOS shift of {dvth_nbti_eol:g} V")
-        return cls(dvth_nbti_eol / (CHI["p"] * traps(lifetime)), lifetime)
+        age = lifetime if age is None else age
+        if not 0 < age <= lifetime * (1 + 1e-12):
+            raise AgingError(f"an age of {age / YEAR:g} years, where more than 0 and at most the lifetime of "
+                             f"{lifetime / YEAR:g} years is needed")
+        return cls(dvth_nbti_eol / (CHI["p"] * traps(lifetime)), lifetime, min(age, lifetime))
 
     def shift(self, polarity, gamma):
-        """Threshold shift (V) at the end of the lifetime of a device stressed for gamma of the time."""
+        """Threshold shift (V) at the model's age of a device stressed for gamma of the time."""
         if polarity not in CHI:
             raise AgingError(f"no BTI coefficient for polarity {polarity!r}")
-        return threshold_shift(traps(self.lifetime), CHI[polarity], gamma, self.volts_per_trap)
+        return threshold_shift(traps(self.age), CHI[polarity], gamma, self.volts_per_trap)
 
     def full_stress(self, polarity):
         return self.shift(polarity, 1.0)
