@@ -142,7 +142,7 @@ The block measures 3.22 um by 13.21 um (42.54 um^2). Both stretch rows (40 um^2 
 6 Characteristics
 =================
 
-The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit b4b40e9, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c are measured at the ten 1.62 V corners, as section 8 describes.
+The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit 2dec81e, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c and row 3 after aging are measured at the ten 1.62 V corners, as section 8 describes.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the 
      - >= 0 %
      - 0.90 %
      - fs_lv_hot
+   * - 3 after aging
+     - Sensing voltage at fresh delay + 100 ps, least over the workloads and the full-stress run
+     - >= 0.7 VDD
+     - 0.863 VDD
+     - sf_lv_cold
 
 The project's own rows of the same run are listed below.
 
@@ -227,10 +232,26 @@ The project's own rows of the same run are listed below.
      - >= 0.9 VDD
      - 0.743 VDD, missed
      - sf_hv_hot
-   * - Estimate of the aged increase against ngspice, every workload
+   * - Estimate of the aged increase against ngspice, every workload, all 21 corners
      - <= 35 %
      - 15.3 %
      - ff_lv_hot
+   * - Estimated fresh delay against ngspice
+     - <= 35 %
+     - 11.1 %
+     - sf_hv_hot
+   * - Equation 4 against ngspice, every device shifted
+     - <= 35 %
+     - 10.3 %
+     - ff_lv_hot
+   * - MoutN's shift under constant zeros, as ngspice held it
+     - 14.5 mV to 15.5 mV
+     - 15.00 mV
+     - ss_lv_cold
+   * - Mtop's shift under the hold workload, as ngspice held it
+     - 26.5 mV to 27.5 mV
+     - 27.02 mV
+     - ss_lv_cold
 
 The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
@@ -453,7 +474,7 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
      - 2.41
      - 7.6
 
-The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the estimated delay and the terms of equation 4, and each must make the check fail.
+The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the stored estimate of the fresh delay and the terms of equation 4. Each must make the check fail on its own figure, and the check's miss line names the figure that missed (fresh delay or aged increase).
 
 8 Aging
 =======
@@ -516,7 +537,7 @@ The aged bench is the command bench aged of the signoff configuration (``python 
 
 Row 3 is taken at the fresh delay + 100 ps, because the reference fixes its sensing time from the run without BTI (section III.B). Row aged_vsense holds the aged circuit to it. In each aged run the sensing voltage of each polarity is read at that polarity's fresh delay + 100 ps, and the figure is the least over the five runs of the worse polarity's voltage, over VDD. A polarity whose fresh delay reaches the 1000 ps window of the sense bench fails the corner, because its aging can't be judged.
 
-The table below gives the fresh delays, the larger increase (%) of the two polarities in each run, and the sensing voltage fresh and after aging. It is from ``python -m lacsa.aging --netlist build/extracted/latch_sa.spice``, run outside signoff on the extraction of the committed layout with the code of this section.
+The table below gives the fresh delays, the larger increase (%) of the two polarities in each run, and the sensing voltage fresh and after aging. It is from the command bench aged in the clean-clone CI run of commit 2dec81e.
 
 .. list-table::
    :header-rows: 1
@@ -930,7 +951,7 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
 8.5 Aged-delay test
 -------------------
 
-``make`` runs the aged bench on the committed schematic at all 21 corners (``make aged-schematic``) before signoff, and fails when the worse-polarity delay shortens with aging at any corner and workload, or when the estimate misses 35 %. The table below gives the least increase of the worse-polarity delay over the five runs and the largest speed-up of one polarity, from the CI run of commit b4b40e9. The worst error of the estimate was 19.8 % at ff_hv_hot.
+``make`` runs the aged bench on the committed schematic at all 21 corners (``make aged-schematic``) before signoff, and fails when the worse-polarity delay shortens with aging at any corner and workload, when a polarity never switches fresh, or when the estimate misses 35 %. The table below gives the least increase of the worse-polarity delay over the five runs, the largest speed-up of one polarity and the least sensing voltage after aging, from the clean-clone CI run of commit 2dec81e. The worst error of the estimate was 19.8 % at ff_hv_hot.
 
 .. list-table::
    :header-rows: 1
@@ -939,90 +960,112 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
      - Fresh delay (ps)
      - Least increase, worse polarity (%)
      - Largest speed-up of one polarity (%)
+     - Sensing voltage after aging (VDD)
    * - tt
      - 122.8
      - 0.84
      - 0.93
+     - 0.976
    * - tt_lv_cold
      - 150.1
      - 1.22
      - 1.23
+     - 0.952
    * - tt_lv_hot
      - 152.0
      - 0.97
      - 0.78
+     - 0.958
    * - tt_hv_cold
      - 95.7
      - 0.73
      - 0.88
+     - 0.988
    * - tt_hv_hot
      - 108.5
      - 0.68
      - 0.58
+     - 0.980
    * - ss_lv_cold
      - 174.0
      - 1.32
      - 1.26
+     - 0.928
    * - ss_lv_hot
      - 176.5
      - 0.98
      - 0.86
+     - 0.941
    * - ss_hv_cold
      - 108.2
      - 0.73
      - 0.93
+     - 0.983
    * - ss_hv_hot
      - 124.2
      - 0.67
      - 0.63
+     - 0.972
    * - ff_lv_cold
      - 129.5
      - 1.16
      - 1.19
+     - 0.969
    * - ff_lv_hot
      - 131.1
      - 0.97
      - 0.71
+     - 0.970
    * - ff_hv_cold
      - 84.4
      - 0.74
      - 0.80
+     - 0.992
    * - ff_hv_hot
      - 94.7
      - 0.68
      - 0.54
+     - 0.986
    * - sf_lv_cold
      - 162.8
      - 1.46
      - 1.24
+     - 0.919
    * - sf_lv_hot
      - 154.7
      - 1.05
      - 0.84
+     - 0.946
    * - sf_hv_cold
      - 99.7
      - 0.81
      - 0.89
+     - 0.983
    * - sf_hv_hot
      - 109.6
      - 0.71
      - 0.61
+     - 0.976
    * - fs_lv_cold
      - 142.7
      - 1.09
      - 1.17
+     - 0.969
    * - fs_lv_hot
      - 151.5
      - 0.93
      - 0.72
+     - 0.964
    * - fs_hv_cold
      - 93.2
      - 0.68
      - 0.85
+     - 0.992
    * - fs_hv_hot
      - 108.2
      - 0.66
      - 0.56
+     - 0.981
 
 9 Offset of other mismatch draws
 ================================

@@ -114,6 +114,15 @@ def test_a_failed_simulation_fails(tmp_path):
         predict.simulate(header, broken, tmp_path, 0.030)
 
 
+
+@pytest.mark.parametrize("output, stuck", [("OUTB", "a"), ("OUT", "b")])
+def test_a_polarity_that_never_switches_fails_and_is_named(tmp_path, output, stuck):
+    # 100 ohm to VSS inside the block holds that polarity's output low.
+    stuck_text = Path(SCHEMATIC).read_text().replace(".ends latch_sa", f"Rstuck {output} VSS 100\n.ends latch_sa")
+    header = spice.header("tt", 1.8, 27, {"dvbl": 0.1, "cload": 5e-15, "cbl": 50e-15})
+    with pytest.raises(predict.CheckError, match=f"polarity {stuck} does not switch within the 1000 ps window"):
+        predict.simulate(header, stuck_text, tmp_path, 0.030)
+
 # ----------------------------------------------------------------------------
 # Whole check at one corner
 # ----------------------------------------------------------------------------
