@@ -9,7 +9,7 @@ SIGNOFF     ?= signoff
 CELL        := latch_sa
 
 .PHONY: all netlist cells layout lut lut-sizing extract predict aged aged-schematic signoff test clean
-.PHONY: offset-check offset-500 search search-unseeded
+.PHONY: offset-check offset-500 predict-space search search-unseeded
 
 all: signoff
 
@@ -87,7 +87,7 @@ search-unseeded: extract
 		--output build/search-unseeded/$(CELL).json --folder build/search-unseeded
 
 # ----------------------------------------------------------------------------
-# Offset samples of own seeds, outside CI
+# Offset samples of own seeds and the estimate across the search, outside CI
 # ----------------------------------------------------------------------------
 
 # offset-check runs before a new sizing is committed, and holds 30 samples a
@@ -98,6 +98,12 @@ offset-check: layout
 
 offset-500: layout
 	$(PYTHON) -m lacsa.checks.monte_carlo --samples 500 --seed 102 --limit 15 --out build/offset-500
+
+# predict-space holds the delay estimate to ngspice on the 12 sizings that
+# python -m lacsa.checks.predict_space --generate draws across the search's
+# ranges, each with tables of its own, at tt, ss_lv_hot and ff_hv_cold.
+predict-space: $(VENV)/installed
+	$(PYTHON) -m lacsa.checks.predict_space --out build/predict-space
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

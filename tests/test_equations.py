@@ -298,3 +298,26 @@ def test_aged_offset_follows_ngspice_on_the_schematic(schematic, tmp_path):
     for name in "ab":
         estimated = equations.aged_offset(schematic, shifts, name)
         assert 0.6 < estimated / simulated[name] < 1.4, (name, estimated, simulated[name])
+
+
+# ----------------------------------------------------------------------------
+# Trip point of the output inverter
+# ----------------------------------------------------------------------------
+
+class SquareLaw:
+    """Saturation current k (vgs - vt)^2, for a trip point by hand."""
+
+    def __init__(self, k, vt=0.4):
+        self.k, self.vt = k, vt
+
+    def current(self, vgs, vds):
+        return self.k * max(0.0, vgs - self.vt) ** 2
+
+
+@pytest.mark.parametrize("up, down, expected", [
+    (1.0, 1.0, 0.9),
+    (1.0, 4.0, (1.8 + 0.4) / 3),        # 1.8 - x - 0.4 = 2 (x - 0.4)
+    (4.0, 1.0, 1.8 - (1.8 + 0.4) / 3),
+])
+def test_trip_point_by_hand_both_ways(up, down, expected):
+    assert equations.trip_point(SquareLaw(up), SquareLaw(down), 1.8) == pytest.approx(expected, abs=1e-6)

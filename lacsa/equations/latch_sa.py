@@ -243,6 +243,18 @@ def tail_current(device, gate, bot, ohms):
     return (low + high) / 2
 
 
+def trip_point(pull_up, pull_down, vdd):
+    """Input of an inverter at which its pull-up and pull-down carry equal current, the output at VDD/2."""
+    low, high = 0.0, vdd
+    for _ in range(40):
+        middle = (low + high) / 2
+        if pull_up.current(vdd - middle, vdd / 2) > pull_down.current(middle, vdd / 2):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def transient(latch, conditions, stimulus, tables, fitted, name, until="out"):
     """One polarity's sensing, from the SAE driver's input edge; returns its event times.
 
@@ -258,6 +270,10 @@ def transient(latch, conditions, stimulus, tables, fitted, name, until="out"):
     matrix[at["sae"], at["sae"]] += (tables("pfet_01v8").lookup("cdd", *stimulus.driver["p"], half, half)
                                      + tables("nfet_01v8").lookup("cdd", *stimulus.driver["n"], half, half))
     inverse = numpy.linalg.inv(matrix)
+
+    # The falling node regenerates until it passes VDD/2 or, where lower, the
+    # trip point of its output inverter, below which the output PMOS takes over.
+    regenerated = min(half, trip_point(role["outp_lo"], role["outn_lo"], vdd))
 
     # Channel charge of the pass devices, by gate drive at VDS = 0
     passing = latch.fingers[side["pass_lo"]][0]
@@ -314,7 +330,7 @@ def transient(latch, conditions, stimulus, tables, fitted, name, until="out"):
             if "sae" in events:
                 if "common" not in events and abs(voltage[at["hi"]] - voltage[at["lo"]]) >= 2 * events["split"]:
                     events["common"] = time
-                if "lo" not in events and voltage[at["lo"]] < half:
+                if "lo" not in events and voltage[at["lo"]] < regenerated:
                     events["lo"] = time
                 if voltage[at["out_lo"]] > half:
                     events["out"] = time
@@ -333,7 +349,7 @@ def estimate(latch, conditions, stimulus, tables):
     for name, side in SIDES.items():
         events = transient(latch, conditions, stimulus, tables, fitted, name)
         start = events["sae"]
-        regenerated = events["lo"]
+        regenerated = events.get("lo", events["out"])
         common = min(events.get("common", regenerated), regenerated)
         delay = events["out"] - start
         phases = {"common": common - start, "regeneration": regenerated - common, "output": events["out"] - regenerated}

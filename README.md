@@ -9,9 +9,9 @@ On a fresh machine, from the project's root:
     make          # builds the schematic and layout from source, then runs signoff on them
     make test     # runs the tests
 
-`make` creates a Python 3.11 virtual environment in .venv with the pinned packages of pyproject.toml (numpy, jinja2, gdstk, klayout, optuna, pytest) on its first run. Before signoff it sweeps the device tables of the committed sizing into build/lut (`make lut-sizing`), which the prediction check and the aged bench read. `make lut` sweeps every length and width that the sizing search will use. `make predict` and `make aged` run the prediction check and the aged bench at every corner on a fresh extraction outside signoff. Before signoff, `make` also runs the aged-delay test (`make aged-schematic`), the aged bench on the committed schematic at every corner, which fails when aging shortens the worse-polarity delay. `make cells` renders the committed schematic in cells/ from the sizing. Every other command writes under build/, and the `--help` of each `python -m` command below shows its defaults.
+`make` creates a Python 3.11 virtual environment in .venv with the pinned packages of pyproject.toml (numpy, jinja2, gdstk, klayout, optuna, and pytest and docutils for the tests) on its first run. Before signoff it sweeps the device tables of the committed sizing into build/lut (`make lut-sizing`), which the prediction check and the aged bench read. `make lut` sweeps every length and width that the sizing search will use. `make predict` and `make aged` run the prediction check and the aged bench at every corner on a fresh extraction outside signoff. Before signoff, `make` also runs the aged-delay test (`make aged-schematic`), the aged bench on the committed schematic at every corner, which fails when aging shortens the worse-polarity delay. Every aged figure is taken at the end of the 10-year lifetime, and `python -m lacsa.aging --age YEARS` takes the shifts at an earlier age through equation 1. `make cells` renders the committed schematic in cells/ from the sizing. Every other command writes under build/, and the `--help` of each `python -m` command below shows its defaults.
 
-The sizing search runs by hand, outside CI. `make lut` sweeps the tables that it reads, and `make search` then runs `python -m lacsa.search` on the last extraction of the committed sizing (`make extract`), with a seeded Optuna TPE sampler and a counted number of trials (SEARCH_TRIALS, SEARCH_SEED and SEARCH_FLAGS set them). It writes sizing/latch_sa.json only when a trial holds every row it judges with 15 % margin, and fails otherwise. `make search-unseeded` runs the same study without the equation seeds, into build/. Before a new sizing is committed, `make offset-check` runs 30 mismatch samples at every corner with seeds other than signoff's and must read at most 11.7 mV, and `make offset-500` runs 500 samples at every corner (about an hour on 8 cores).
+The sizing search runs by hand, outside CI. `make lut` sweeps the tables that it reads, and `make search` then runs `python -m lacsa.search` on the last extraction of the committed sizing (`make extract`), with a seeded Optuna TPE sampler and a counted number of trials (SEARCH_TRIALS, SEARCH_SEED and SEARCH_FLAGS set them). It writes sizing/latch_sa.json only when a trial holds every row it judges with 15 % margin, and fails otherwise. `make search-unseeded` runs the same study without the equation seeds, into build/. Before a new sizing is committed, `make offset-check` runs 30 mismatch samples at every corner with seeds other than signoff's and must read at most 11.7 mV, and `make offset-500` runs 500 samples at every corner (about an hour on 8 cores). `make predict-space` holds the delay estimate to ngspice on 12 sizings drawn across the search's ranges (tests/cases/predict_space), at three corners on the schematic, in about two minutes on 4 cores.
 
 ## Tools the project needs
 
