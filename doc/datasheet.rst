@@ -476,6 +476,315 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
 
 The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the stored estimate of the fresh delay and the terms of equation 4. Each must make the check fail on its own figure, and the check's miss line names the figure that missed (fresh delay or aged increase).
 
+The estimate is held to ngspice at sizings other than the committed one by ``make predict-space`` (``python -m lacsa.checks.predict_space``), outside CI. It runs the prediction check on the schematics of 12 sizings drawn across the search's ranges by ``python -m lacsa.checks.predict_space --generate --seed 8`` (tests/cases/predict_space), at tt, ss_lv_hot and ff_hv_cold, each with device tables swept for its own geometries. Each group's width and length is drawn on the search's grid, with the range cut into 12 strata and one stratum taken by each sizing, so that every axis reaches both ends of its range. The table below is from that command at commit 8d6f8cb, which took 114 s of wall time and 4.4 CPU minutes on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Corner
+     - ngspice (ps)
+     - Estimate (ps)
+     - Error (%)
+     - Aged, ngspice (%)
+     - Aged, estimate (%)
+     - Error (%)
+   * - space-01
+     - tt
+     - 433.8
+     - 424.9
+     - 2.1
+     - 3.25
+     - 3.20
+     - 1.7
+   * - space-01
+     - ss_lv_hot
+     - 651.9
+     - 633.6
+     - 2.8
+     - 3.75
+     - 3.46
+     - 7.7
+   * - space-01
+     - ff_hv_cold
+     - 291.6
+     - 286.5
+     - 1.8
+     - 2.71
+     - 2.78
+     - 2.5
+   * - space-02
+     - tt
+     - 952.1
+     - 660.0
+     - 30.7
+     - 3.79
+     - 3.68
+     - 3.0
+   * - space-02
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-02
+     - ff_hv_cold
+     - 588.4
+     - 436.5
+     - 25.8
+     - 2.98
+     - 3.30
+     - 10.9
+   * - space-03
+     - tt
+     - 328.3
+     - 289.6
+     - 11.8
+     - 3.06
+     - 3.52
+     - 15.1
+   * - space-03
+     - ss_lv_hot
+     - 487.0
+     - 417.3
+     - 14.3
+     - 3.25
+     - 3.76
+     - 15.8
+   * - space-03
+     - ff_hv_cold
+     - 226.1
+     - 207.7
+     - 8.1
+     - 2.69
+     - 3.08
+     - 14.3
+   * - space-04
+     - tt
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - space-04
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-04
+     - ff_hv_cold
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - space-05
+     - tt
+     - 890.3
+     - 551.1
+     - 38.1
+     - 4.66
+     - 3.41
+     - 26.8
+   * - space-05
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - space-05
+     - ff_hv_cold
+     - 568.7
+     - 376.9
+     - 33.7
+     - 3.66
+     - 3.02
+     - 17.3
+   * - space-06
+     - tt
+     - 617.7
+     - 673.4
+     - 9.0
+     - 2.82
+     - 3.30
+     - 17.0
+   * - space-06
+     - ss_lv_hot
+     - 959.8
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-06
+     - ff_hv_cold
+     - 413.9
+     - 441.5
+     - 6.7
+     - 2.40
+     - 2.90
+     - 20.9
+   * - space-07
+     - tt
+     - 722.0
+     - 657.5
+     - 8.9
+     - 2.81
+     - 3.81
+     - 35.5
+   * - space-07
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-07
+     - ff_hv_cold
+     - 475.0
+     - 441.9
+     - 7.0
+     - 2.11
+     - 3.39
+     - 60.7
+   * - space-08
+     - tt
+     - 475.9
+     - 401.0
+     - 15.7
+     - 4.35
+     - 4.75
+     - 9.1
+   * - space-08
+     - ss_lv_hot
+     - 673.2
+     - 575.7
+     - 14.5
+     - 4.43
+     - 4.79
+     - 8.3
+   * - space-08
+     - ff_hv_cold
+     - 328.7
+     - 278.6
+     - 15.2
+     - 3.88
+     - 4.26
+     - 9.8
+   * - space-09
+     - tt
+     - 478.6
+     - 397.7
+     - 16.9
+     - 2.91
+     - 3.52
+     - 21.1
+   * - space-09
+     - ss_lv_hot
+     - 724.4
+     - 595.2
+     - 17.8
+     - 3.21
+     - 3.76
+     - 17.1
+   * - space-09
+     - ff_hv_cold
+     - 329.1
+     - 275.9
+     - 16.2
+     - 2.51
+     - 3.04
+     - 21.2
+   * - space-10
+     - tt
+     - 927.9
+     - 789.8
+     - 14.9
+     - 3.70
+     - 3.68
+     - 0.5
+   * - space-10
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-10
+     - ff_hv_cold
+     - 606.6
+     - 535.5
+     - 11.7
+     - 3.18
+     - 3.30
+     - 3.6
+   * - space-11
+     - tt
+     - 549.0
+     - 456.4
+     - 16.9
+     - 3.86
+     - 4.53
+     - 17.6
+   * - space-11
+     - ss_lv_hot
+     - 830.5
+     - 680.2
+     - 18.1
+     - 4.42
+     - 4.64
+     - 5.0
+   * - space-11
+     - ff_hv_cold
+     - 362.9
+     - 311.0
+     - 14.3
+     - 3.28
+     - 4.05
+     - 23.3
+   * - space-12
+     - tt
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - space-12
+     - ss_lv_hot
+     - no switch in 1000 ps
+     - no switch in 1000 ps
+     - -
+     - -
+     - -
+     - -
+   * - space-12
+     - ff_hv_cold
+     - 674.6
+     - 507.0
+     - 24.8
+     - 4.12
+     - 3.76
+     - 8.8
+
+Three figures leave 35 %, and they stand in signoff/pending as row lacsa:predict_space.
+
+* space-05 at tt, fresh delay 38.1 % short. Its pass pair (0.815 um by 0.400 um) lags far behind the bitline, and ngspice shows 26 mV between S and SB at SAE 50 %. The estimate's transient starts at the SAE driver's input edge with S and SB on their bitlines, so it assumes 71 mV and regenerates too fast. A transient that starts at the precharge release with S and SB at VDD mends the miss (24.3 mV against ngspice's 26.2 mV), but it raises the offset estimate of the committed sizing at ss_lv_cold on the extracted netlist from 11.56 mV to 13.95 mV, 17 % over the 11.87 mV to 11.89 mV of the 500-sample draws of section 6. The offset estimate ranks every trial of the sizing search, so that mend was not kept.
+* space-07 at tt and ff_hv_cold, aged increase 35.5 % and 60.7 % high. MoutP (4.985 um by 0.675 um) hangs a large gate on SB, whose capacitance falls from 12.5 fF at VSG = 0 to 7.0 fF at VSG = 0.6 V in the tables. After aging SB stays 7 mV to 30 mV higher as it falls with S, so regeneration is faster, and shifting MoutP alone speeds the delay by 2.2 % at ff_hv_cold in ngspice. Equation 4 counts drive currents only, and the estimate holds every capacitance at one bias, so neither can see it.
+
+Eleven runs can't be judged, because ngspice's output does not switch within the sense bench's 1000 ps window (at space-06, ss_lv_hot, it switches at 959.8 ps while the estimate does not). The draw covers sizings up to about eight times slower than the committed one, and none of those runs is near row 1. Before the trip point of the output inverter ended the regeneration phase, space-07 read 59.8 % at tt and 94.8 % at ff_hv_cold, and space-11 38.5 % at ff_hv_cold. With the trip point the committed sizing's worst errors on the schematic over the 21 corners stayed at 9.7 % fresh (ss_lv_cold) and moved from 15.5 % to 16.4 % aged (ff_lv_hot).
+
 8 Aging
 =======
 
