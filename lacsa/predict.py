@@ -107,9 +107,8 @@ def simulate(header, netlist_text, folder, pmos_shift, sense=SENSE):
     found = delays.simulate(header, netlist_text, folder,
                             {"aged": lambda devices: shifts_for(devices, pmos_shift)}, sense)
     fresh = found[delays.FRESH]
-    stuck = [polarity for polarity, delay in zip("ab", fresh.delays) if delay >= fresh.window * (1 - 1e-9)]
-    if stuck:
-        raise CheckError(f"{folder}: polarity {stuck[0]} does not switch within the "
+    if fresh.stuck:
+        raise CheckError(f"{folder}: polarity {fresh.stuck[0]} does not switch within the "
                          f"{1e12 * fresh.window:.0f} ps window fresh, so the estimate can't be judged")
     return max(fresh.delays), max(found["aged"].delays)
 

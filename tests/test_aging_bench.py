@@ -551,7 +551,8 @@ calibrated = model.Model.calibrated(float(sys.argv[1]))
 full = {name: calibrated.full_stress(polarity) for name, (_, polarity) in roles.items()}
 runs = (bench.Run("zeros", (1e-10, 1e-10), (1.01e-10, 1e-10), {"XMtop": 0.01, "XMdown": 0.005}, {"a": 0.01, "b": 0.0},
                   {"a": 0.0, "b": 0.0}, 0.9),
-        bench.Run("full", (1e-10, 1e-10), (1.02e-10, 1.02e-10), full, {"a": 0.02, "b": 0.02}, {"a": 0.0, "b": 0.0}, 0.9))
+        bench.Run("full", (1e-10, 1e-10), (1.02e-10, 1.02e-10), full, {"a": 0.02, "b": 0.02},
+                  {"a": 0.0, "b": 0.0}, 0.9))
 figures = dict(bench.figures(bench.Aged("tt", calibrated, runs, roles, 0.95)))
 print(model.__file__)
 print(figures["eol_pmos_mv"], figures["eol_nmos_mv"])

@@ -191,10 +191,9 @@ def measure(corner, netlist_path, header, folder, estimate, age=LIFETIME, worklo
 
 def judged(corner, fresh):
     """Fails a corner at which a polarity never switches fresh, as its aging can't be judged there."""
-    stuck = [polarity for polarity, delay in zip(POLARITIES, fresh.delays) if delay >= fresh.window * (1 - 1e-9)]
-    if stuck:
-        raise AgingError(f"{corner}: polarity {stuck[0]} does not switch within the {1e12 * fresh.window:.0f} ps "
-                         "window fresh, so its aging can't be judged")
+    if fresh.stuck:
+        raise AgingError(f"{corner}: polarity {fresh.stuck[0]} does not switch within the "
+                         f"{1e12 * fresh.window:.0f} ps window fresh, so its aging can't be judged")
 
 
 def figures(aged):

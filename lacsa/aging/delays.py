@@ -52,6 +52,11 @@ class Cycle:
     applied: dict       # transistor name: dVth (V) as ngspice holds it
 
     @property
+    def stuck(self):
+        """The polarities whose delay reached the window, as their output never switched."""
+        return [polarity for polarity, delay in zip("ab", self.delays) if delay >= self.window * (1 - 1e-9)]
+
+    @property
     def vsense_ratio(self):
         """Sensing voltage of the worse polarity over VDD."""
         return min(self.sensed) / self.supply
