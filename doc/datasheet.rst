@@ -142,7 +142,7 @@ The block measures 3.22 um by 13.21 um (42.54 um^2). Both stretch rows (40 um^2 
 6 Characteristics
 =================
 
-The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit 2dec81e, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c and row 3 after aging are measured at the ten 1.62 V corners, as section 8 describes.
+The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit e6faabd, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c and row 3 after aging are measured at the ten 1.62 V corners, as section 8 describes.
 
 .. list-table::
    :header-rows: 1
@@ -234,15 +234,15 @@ The project's own rows of the same run are listed below.
      - sf_hv_hot
    * - Estimate of the aged increase against ngspice, every workload, all 21 corners
      - <= 35 %
-     - 15.3 %
-     - ff_lv_hot
+     - 16.3 %
+     - ff_hv_hot
    * - Estimated fresh delay against ngspice
      - <= 35 %
      - 11.1 %
      - sf_hv_hot
    * - Equation 4 against ngspice, every device shifted
      - <= 35 %
-     - 10.3 %
+     - 11.3 %
      - ff_lv_hot
    * - MoutN's shift under constant zeros, as ngspice held it
      - 14.5 mV to 15.5 mV
@@ -314,7 +314,7 @@ The aged increase is equation 4 of the reference (section II.B), the sum over th
 
 When the two sides of the latch age unequally, as under constant data, each latch pair (Mpass and MpassBar, Mup and MupBar, Mdown and MdownBar) enters equation 4 at the mean of its two shifts. Half of each pair's difference is then added to one threshold and taken from the other, and the transient of the estimate is run again. The change of delay in that run is the aged offset, which slows one polarity and speeds the other. A pair difference under 0.1 mV is not run again. Before the aged offset was added, the aged bench on the schematic (``python -m lacsa.aging --netlist cells/latch_sa.spice``) read errors of 37.8 % at ss_lv_cold and 44.9 % at tt for constant data, with equation 4 short of ngspice, because a pull-down weakened by 7.6 mV on one side acts as an offset of the latch.
 
-The prediction check (``python -m lacsa.predict``) holds both figures to ngspice within 35 %. It runs as the command bench predict of signoff on the extracted netlist, with the fresh and the aged transients of the sense bench in one ngspice session, each stopped when SAE falls, and with every gate shifted by a source in series (30 mV on every PMOS, 15 mV on every NMOS). The figures below are from that bench in ``signoff run signoff/latch_sa.toml``, in the clean-clone CI run of commit 63e24ef, for the worse polarity.
+The prediction check (``python -m lacsa.predict``) holds both figures to ngspice within 35 %. It runs as the command bench predict of signoff on the extracted netlist, with the fresh and the aged transients of the sense bench in one ngspice session, each stopped when SAE falls, and with every gate shifted by a source in series (30 mV on every PMOS, 15 mV on every NMOS). The figures below are from that bench in ``signoff run signoff/latch_sa.toml``, in the clean-clone CI run of commit e6faabd, for the worse polarity.
 
 .. list-table::
    :header-rows: 1
@@ -331,43 +331,43 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
      - 171.4
      - 8.9
      - 3.42
-     - 3.51
-     - 2.5
+     - 3.43
+     - 0.3
    * - tt_lv_cold
      - 227.7
      - 212.9
      - 6.5
      - 4.84
-     - 5.17
-     - 6.7
+     - 4.96
+     - 2.4
    * - tt_lv_hot
      - 229.8
      - 210.1
      - 8.6
      - 3.81
-     - 3.57
-     - 6.3
+     - 3.56
+     - 6.6
    * - tt_hv_cold
      - 150.0
      - 137.5
      - 8.3
      - 3.04
-     - 3.27
-     - 7.4
+     - 3.15
+     - 3.6
    * - tt_hv_hot
      - 168.8
      - 152.5
      - 9.7
      - 2.68
-     - 2.54
-     - 5.0
+     - 2.51
+     - 6.3
    * - ss_lv_cold
      - 267.5
      - 256.5
      - 4.1
      - 5.06
-     - 5.42
-     - 7.1
+     - 5.13
+     - 1.3
    * - ss_lv_hot
      - 270.9
      - 253.2
@@ -380,78 +380,78 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
      - 161.0
      - 6.1
      - 3.09
-     - 3.37
-     - 9.1
+     - 3.29
+     - 6.5
    * - ss_hv_hot
      - 195.3
      - 180.4
      - 7.6
      - 2.68
-     - 2.60
-     - 3.0
+     - 2.58
+     - 3.4
    * - ff_lv_cold
      - 194.9
      - 181.5
      - 6.9
      - 4.64
-     - 4.89
-     - 5.4
+     - 4.77
+     - 3.0
    * - ff_lv_hot
      - 197.3
      - 178.6
      - 9.5
      - 3.79
-     - 3.40
-     - 10.3
+     - 3.36
+     - 11.3
    * - ff_hv_cold
      - 131.3
      - 118.7
      - 9.6
      - 3.00
-     - 3.14
-     - 4.6
+     - 2.99
+     - 0.3
    * - ff_hv_hot
      - 146.9
      - 131.1
      - 10.7
      - 2.67
-     - 2.45
-     - 8.3
+     - 2.39
+     - 10.5
    * - sf_lv_cold
      - 238.7
      - 215.8
      - 9.6
      - 5.57
-     - 6.02
-     - 8.1
+     - 5.61
+     - 0.8
    * - sf_lv_hot
      - 227.1
      - 203.2
      - 10.5
      - 4.05
-     - 3.84
-     - 5.3
+     - 3.69
+     - 8.9
    * - sf_hv_cold
      - 152.2
      - 135.6
      - 10.9
      - 3.30
-     - 3.61
-     - 9.6
+     - 3.37
+     - 2.1
    * - sf_hv_hot
      - 166.4
      - 147.9
      - 11.1
      - 2.79
-     - 2.69
-     - 3.5
+     - 2.57
+     - 8.1
    * - fs_lv_cold
      - 224.5
      - 218.0
      - 2.9
      - 4.44
-     - 4.63
-     - 4.3
+     - 4.59
+     - 3.4
    * - fs_lv_hot
      - 236.2
      - 221.8
@@ -474,7 +474,7 @@ The prediction check (``python -m lacsa.predict``) holds both figures to ngspice
      - 2.41
      - 7.6
 
-The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 10.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the stored estimate of the fresh delay and the terms of equation 4. Each must make the check fail on its own figure, and the check's miss line names the figure that missed (fresh delay or aged increase).
+The worst errors are 11.1 % for the fresh delay at sf_hv_hot and 11.3 % for the aged increase at ff_lv_hot. The estimate reads 3 % to 11 % short at every corner. Of the extracted wiring resistance it contains only the path from Mbottom to the NMOS pair. The faults predicted_delay_doubled and equation_4_doubled of the signoff configuration double the stored estimate of the fresh delay and the terms of equation 4. Each must make the check fail on its own figure, and the check's miss line names the figure that missed (fresh delay or aged increase).
 
 The estimate is held to ngspice at sizings other than the committed one by ``make predict-space`` (``python -m lacsa.checks.predict_space``), outside CI. It runs the prediction check on the schematics of 12 sizings drawn across the search's ranges by ``python -m lacsa.checks.predict_space --generate --seed 8`` (tests/cases/predict_space), at tt, ss_lv_hot and ff_hv_cold, each with device tables swept for its own geometries. Each group's width and length is drawn on the search's grid, with the range cut into 12 strata and one stratum taken by each sizing, so that every axis reaches both ends of its range. The table below is from that command at commit 8d6f8cb, which took 114 s of wall time and 4.4 CPU minutes on this machine.
 
@@ -846,7 +846,7 @@ The aged bench is the command bench aged of the signoff configuration (``python 
 
 Row 3 is taken at the fresh delay + 100 ps, because the reference fixes its sensing time from the run without BTI (section III.B). Row aged_vsense holds the aged circuit to it. In each aged run the sensing voltage of each polarity is read at that polarity's fresh delay + 100 ps, and the figure is the least over the five runs of the worse polarity's voltage, over VDD. A polarity whose fresh delay reaches the 1000 ps window of the sense bench fails the corner, because its aging can't be judged.
 
-The table below gives the fresh delays, the larger increase (%) of the two polarities in each run, and the sensing voltage fresh and after aging. It is from the command bench aged in the clean-clone CI run of commit 2dec81e.
+The table below gives the fresh delays, the larger increase (%) of the two polarities in each run, and the sensing voltage fresh and after aging. It is from the command bench aged in the clean-clone CI run of commit e6faabd.
 
 .. list-table::
    :header-rows: 1
@@ -1072,7 +1072,7 @@ Under constant data only one side of the latch ages, so the polarity that the wo
 8.4 Estimate of the aged increase
 ---------------------------------
 
-The aged bench also holds the estimate of section 7 to every run at all 21 corners, for the polarity that slows the most. The estimate has two parts. Equation 4 takes each latch pair at the mean of its two shifts, and the aged offset runs the transient of section 7 again with half of each pair's difference added to one threshold and taken from the other. Under constant data the pairs age unequally, and equation 4 alone falls well short of ngspice. At ss_lv_cold under constant zeros it reads 2.44 % against ngspice's 3.91 % after extraction (2.50 % against 4.27 % on the schematic), and the aged offset adds 1.33 %. Under balanced data, the hold workload and full stress the pairs age alike and the aged offset is zero.
+The aged bench also holds the estimate of section 7 to every run at all 21 corners, for the polarity that slows the most. The estimate has two parts. Equation 4 takes each latch pair at the mean of its two shifts, and the aged offset runs the transient of section 7 again with half of each pair's difference added to one threshold and taken from the other. Under constant data the pairs age unequally, and equation 4 alone falls well short of ngspice. At ss_lv_cold under constant zeros it reads 2.27 % against ngspice's 3.91 % after extraction (2.34 % against 4.27 % on the schematic, and 2.50 % before the regeneration phase ended at the output inverter's trip point), and the aged offset adds 1.33 %. Under balanced data, the hold workload and full stress the pairs age alike and the aged offset is zero.
 
 The table below gives, for the zeros workload and the full-stress run, ngspice's increase and the estimate (%), with the worst error of the corner over the five runs, from the same run. The limit of the error is 35 %.
 
@@ -1089,52 +1089,52 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
      - Worst error (%)
    * - tt
      - 2.60
-     - 1.35
+     - 1.31
      - 1.17
-     - 2.52
+     - 2.48
      - 3.43
-     - 3.51
-     - 3.8 (ones)
+     - 3.43
+     - 5.5 (ones)
    * - tt_lv_cold
      - 3.66
-     - 2.23
+     - 2.11
      - 1.32
-     - 3.55
+     - 3.43
      - 4.85
-     - 5.17
-     - 6.6 (full)
+     - 4.96
+     - 6.4 (ones)
    * - tt_lv_hot
      - 2.84
-     - 1.34
+     - 1.33
      - 1.29
-     - 2.63
+     - 2.62
      - 3.82
-     - 3.58
-     - 10.6 (balanced)
+     - 3.56
+     - 10.9 (balanced)
    * - tt_hv_cold
      - 2.27
-     - 1.25
+     - 1.19
      - 1.02
-     - 2.27
+     - 2.21
      - 3.04
-     - 3.26
-     - 7.3 (full)
+     - 3.15
+     - 3.5 (full)
    * - tt_hv_hot
      - 2.02
-     - 0.90
+     - 0.88
      - 1.05
-     - 1.95
+     - 1.93
      - 2.68
-     - 2.54
-     - 10.2 (hold)
+     - 2.51
+     - 11.3 (hold)
    * - ss_lv_cold
      - 3.91
-     - 2.44
+     - 2.27
      - 1.33
-     - 3.77
+     - 3.59
      - 5.07
-     - 5.42
-     - 6.9 (full)
+     - 5.13
+     - 8.0 (zeros)
    * - ss_lv_hot
      - 2.93
      - 1.41
@@ -1145,92 +1145,92 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
      - 8.6 (zeros)
    * - ss_hv_cold
      - 2.31
-     - 1.32
+     - 1.28
      - 1.06
-     - 2.38
+     - 2.34
      - 3.10
-     - 3.37
-     - 8.8 (full)
+     - 3.29
+     - 6.3 (full)
    * - ss_hv_hot
      - 2.05
-     - 0.93
+     - 0.92
      - 1.00
-     - 1.93
+     - 1.92
      - 2.68
-     - 2.60
-     - 7.8 (hold)
+     - 2.59
+     - 8.1 (hold)
    * - ff_lv_cold
      - 3.41
-     - 2.03
+     - 1.96
      - 1.27
-     - 3.30
+     - 3.23
      - 4.64
-     - 4.89
-     - 5.3 (full)
+     - 4.77
+     - 5.3 (zeros)
    * - ff_lv_hot
      - 2.73
-     - 1.24
+     - 1.22
      - 1.23
-     - 2.47
+     - 2.45
      - 3.79
-     - 3.40
-     - 15.3 (balanced)
+     - 3.36
+     - 16.0 (balanced)
    * - ff_hv_cold
      - 2.22
-     - 1.18
+     - 1.11
      - 1.01
-     - 2.20
+     - 2.12
      - 3.01
-     - 3.14
-     - 4.4 (full)
+     - 2.99
+     - 6.2 (hold)
    * - ff_hv_hot
      - 1.98
-     - 0.85
+     - 0.82
      - 1.15
-     - 2.00
+     - 1.96
      - 2.67
-     - 2.45
-     - 14.4 (hold)
+     - 2.39
+     - 16.3 (hold)
    * - sf_lv_cold
      - 4.24
-     - 2.80
+     - 2.56
      - 1.39
-     - 4.19
+     - 3.95
      - 5.57
-     - 6.02
-     - 9.2 (hold)
+     - 5.61
+     - 6.7 (zeros)
    * - sf_lv_hot
      - 3.09
-     - 1.52
+     - 1.43
      - 1.33
-     - 2.85
+     - 2.76
      - 4.05
-     - 3.84
-     - 11.2 (balanced)
+     - 3.69
+     - 14.1 (balanced)
    * - sf_hv_cold
      - 2.45
-     - 1.45
+     - 1.32
      - 1.03
-     - 2.49
+     - 2.36
      - 3.30
-     - 3.62
-     - 9.4 (full)
+     - 3.37
+     - 4.0 (zeros)
    * - sf_hv_hot
      - 2.13
-     - 0.99
+     - 0.92
      - 1.08
-     - 2.07
+     - 2.00
      - 2.79
-     - 2.69
-     - 9.5 (hold)
+     - 2.57
+     - 13.5 (hold)
    * - fs_lv_cold
      - 3.26
-     - 1.87
+     - 1.85
      - 1.24
-     - 3.11
+     - 3.09
      - 4.45
-     - 4.63
-     - 4.7 (ones)
+     - 4.59
+     - 5.4 (ones)
    * - fs_lv_hot
      - 2.66
      - 1.19
@@ -1260,7 +1260,7 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
 8.5 Aged-delay test
 -------------------
 
-``make`` runs the aged bench on the committed schematic at all 21 corners (``make aged-schematic``) before signoff, and fails when the worse-polarity delay shortens with aging at any corner and workload, when a polarity never switches fresh, or when the estimate misses 35 %. The table below gives the least increase of the worse-polarity delay over the five runs, the largest speed-up of one polarity and the least sensing voltage after aging, from the clean-clone CI run of commit 2dec81e. The worst error of the estimate was 19.8 % at ff_hv_hot.
+``make`` runs the aged bench on the committed schematic at all 21 corners (``make aged-schematic``) before signoff, and fails when the worse-polarity delay shortens with aging at any corner and workload, when a polarity never switches fresh, or when the estimate misses 35 %. The table below gives the least increase of the worse-polarity delay over the five runs, the largest speed-up of one polarity and the least sensing voltage after aging, from the clean-clone CI run of commit e6faabd. The worst error of the estimate was 21.5 % at ff_hv_hot.
 
 .. list-table::
    :header-rows: 1

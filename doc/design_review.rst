@@ -202,7 +202,7 @@ The landed aging and prediction code was read and probed a second time, and the 
      - Fault predicted_delay_doubled doubled the delay before equation 4 took its phase shares, so the shares summed to 0.5 and the aged error also left 35 % (51.1 % at tt). With the fresh comparison broken the entry would still have passed.
      - high
      - The patch doubles only the stored delay of each polarity, after the shares are taken. The miss line of the prediction check names the figure that missed, and each fault entry's text matches only its own figure (fresh delay or aged increase).
-     - tests/test_predict.py applies each patch to a copy and runs the check at tt. With predicted_delay_doubled the fresh error reads 105.9 % and the aged error 2.2 %, and the line names the fresh delay alone. With equation_4_doubled the line names the aged increase alone. Fault entries predicted_delay_doubled and equation_4_doubled of the signoff configuration.
+     - tests/test_predict.py applies each patch to a copy and runs the check at tt. With predicted_delay_doubled the fresh error reads 105.9 % and the aged error 4.2 %, and the line names the fresh delay alone. With equation_4_doubled the aged error reads 91.7 % and the fresh error 3.0 %, and the line names the aged increase alone. Fault entries predicted_delay_doubled and equation_4_doubled of the signoff configuration.
    * - G2
      - Rows 6a and 6b printed the model's constants, so a copy that scaled every applied workload shift by 0.1 passed the aged bench and every aging test, and chi_swapped tripped only a constant.
      - high
@@ -222,7 +222,7 @@ The landed aging and prediction code was read and probed a second time, and the 
      - The estimate of the aged increase was held after extraction only at the ten 1.62 V corners.
      - medium
      - Own row prediction_workloads holds at all 21 corners. Rows 6 to 6c and aged_vsense stay at 1.62 V.
-     - Own row prediction_workloads of the signoff configuration.
+     - Own row prediction_workloads of the signoff configuration, 21 corners in the CI run of commit e6faabd (worst 16.3 % at ff_hv_hot).
    * - G6
      - A polarity that never switched fresh read 1000 ps in both runs, so row 6c read 0 and passed at that corner.
      - medium
