@@ -253,13 +253,23 @@ def parameters(groups):
     return found
 
 
+def span(group, axis):
+    """(least, most, step) of a group's width ("w") or length ("l") on the search's grid."""
+    if axis == "l":
+        return LENGTHS[0], LENGTHS[1], GRID
+    if group in TWO_FINGER:
+        return 2 * MIN_GATE_WIDTH, WIDTHS[1], 2 * GRID
+    return WIDTHS[0], WIDTHS[1], GRID
+
+
 def suggest(trial):
     groups = {}
     for group in GROUPS:
-        least, step = (2 * MIN_GATE_WIDTH, 2 * GRID) if group in TWO_FINGER else (WIDTHS[0], GRID)
-        width = trial.suggest_float(f"w_{group}", least, WIDTHS[1], step=step)
-        length = trial.suggest_float(f"l_{group}", *LENGTHS, step=GRID)
-        groups[group] = (width, length)
+        sizes = []
+        for axis in ("w", "l"):
+            least, most, step = span(group, axis)
+            sizes.append(trial.suggest_float(f"{axis}_{group}", least, most, step=step))
+        groups[group] = tuple(sizes)
     return groups
 
 

@@ -42,12 +42,7 @@ FAULTS = (CheckError, predict.CheckError, AgingError, EstimateError, lut.LutErro
 
 def grid(group, axis):
     """(least value, step, points) of one axis of a group on the search's grid."""
-    if axis == "l":
-        (least, most), step = search.LENGTHS, search.GRID
-    elif group in search.TWO_FINGER:
-        (least, most), step = (2 * search.WIDTHS[0], search.WIDTHS[1]), 2 * search.GRID
-    else:
-        (least, most), step = search.WIDTHS, search.GRID
+    least, most, step = search.span(group, axis)
     return least, step, int((most - least) / step + 1e-6) + 1
 
 
