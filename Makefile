@@ -17,10 +17,11 @@ all: signoff
 # Environment
 # ----------------------------------------------------------------------------
 
+# The package is installed editable, so the lacsa command runs this clone's sources.
 $(VENV)/installed: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet ".[test]"
+	$(PYTHON) -m pip install --quiet --editable ".[test]"
 	touch $@
 
 # ----------------------------------------------------------------------------
@@ -44,12 +45,23 @@ layout: $(VENV)/installed
 
 # lut-sizing sweeps the geometries of the committed sizing and of the bench's
 # drivers, which the prediction check and the aged bench read; lut sweeps every
-# length and width of the search as well.
-lut-sizing: $(VENV)/installed
-	$(PYTHON) -m lacsa.lut
+# length and width of the search as well. Each is a file target that runs
+# again only when its inputs change, and a run sweeps only what a table lacks.
+LUT_INPUTS := sizing/$(CELL).json benches/stimulus.sp lacsa/layout.py $(wildcard lacsa/lut/*.py)
+LUT_SIZING := build/lut/$(CELL).swept
+LUT_FULL   := build/lut/full.swept
 
-lut: $(VENV)/installed
+$(LUT_SIZING): $(LUT_INPUTS) | $(VENV)/installed
+	$(PYTHON) -m lacsa.lut
+	touch $@
+
+$(LUT_FULL): $(LUT_INPUTS) | $(VENV)/installed
 	$(PYTHON) -m lacsa.lut --full
+	touch $@
+
+lut-sizing: $(LUT_SIZING)
+
+lut: $(LUT_FULL)
 
 # The prediction check and the aged bench at every corner on a fresh
 # extraction, outside signoff

@@ -791,7 +791,7 @@ Eleven runs can't be judged, because ngspice's output does not switch within the
 8.1 Model
 ---------
 
-The threshold shift of every transistor follows section II.B of the reference. Interface traps grow as t^(1/6) under stress (equation 1) and relax with xi = 0.5 (equation 2), and the shift is proportional to the traps, with chi = 1 for NBTI on a PMOS and chi = 0.5 for PBTI on an NMOS (equation 3). The one constant of the model is calibrated so that a PMOS under stress for the whole lifetime of 10 years shifts by dvth_nbti_eol, which is 30 mV at every corner of the specification. A fully stressed NMOS then shifts by 15 mV.
+The threshold shift of every transistor follows section II.B of the reference. Interface traps grow as t^(1/6) under stress (equation 1) and relax with xi = 0.5 (equation 2), and the shift is proportional to the traps, with chi = 1 for NBTI on a PMOS and chi = 0.5 for PBTI on an NMOS (equation 3). The one constant of the model is calibrated so that a PMOS under stress for the whole lifetime of 10 years shifts by dvth_nbti_eol, which is 30 mV at every corner of the specification. A fully stressed NMOS then shifts by 15 mV. The model takes an end-of-life shift of more than 0 mV and at most 200 mV, and the aged bench and the prediction check refuse any other value (``lacsa age --dvth`` or dvth_nbti_eol in a limits file) before ngspice starts.
 
 A transistor is under stress while its gate-to-channel voltage in the on direction exceeds VDD/2. The channel end that stresses it more is taken at each instant (the lower of drain and source for an NMOS, the higher for a PMOS), because a pass device turns round within a cycle. The activity factor gamma is the stressed fraction of one period of a workload transient.
 

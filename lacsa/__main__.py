@@ -3,14 +3,26 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
-from . import layout, netlist, sizing
+from . import layout, netlist, project, sizing
 
 SIZING_DEFAULT  = "sizing/CELL.json"
 NETLIST_DEFAULT = "build/netlist/CELL.spice"
 LAYOUT_DEFAULT  = "build/gds/CELL.gds"
+
+# Stages with a command line of their own, run as python -m MODULE or lacsa NAME
+STAGES = {
+    "lut":           ("lacsa.lut.__main__",       "sweep the kit's devices into the tables that the estimate reads"),
+    "predict":       ("lacsa.predict",            "hold the estimated delay and aged increase to ngspice"),
+    "age":           ("lacsa.aging.__main__",     "age latch_sa under its workloads and measure the delay it costs"),
+    "guard-ring":    ("lacsa.guard_ring",         "check the guard ring and well ties of a layout"),
+    "search":        ("lacsa.search",             "size latch_sa by a seeded Optuna search over ngspice runs"),
+    "offset":        ("lacsa.checks.monte_carlo", "offset sigma of own mismatch samples through signoff sim"),
+    "predict-space": ("lacsa.checks.predict_space", "hold the estimate to ngspice on sizings across the search"),
+}
 
 
 class OutputError(OSError):
@@ -18,7 +30,7 @@ class OutputError(OSError):
 
 
 def path_for(pattern, value, cell):
-    return Path(value if value is not None else pattern.replace("CELL", cell))
+    return Path(value) if value is not None else project.default(pattern.replace("CELL", cell))
 
 
 def folders_to_make(output):
@@ -52,9 +64,9 @@ def write(output, writer):
 def command_netlist(arguments):
     source = path_for(SIZING_DEFAULT, arguments.sizing, arguments.cell)
     output = path_for(NETLIST_DEFAULT, arguments.output, arguments.cell)
-    text = netlist.render(sizing.load(source, arguments.cell), arguments.cell, sizing_path=source)
+    text = netlist.render(sizing.load(source, arguments.cell), arguments.cell, sizing_path=project.shown(source))
     write(output, lambda path: path.write_text(text))
-    print(f"wrote {output}")
+    print(f"wrote {project.shown(output)}")
 
 
 def command_layout(arguments):
@@ -62,12 +74,20 @@ def command_layout(arguments):
     output = path_for(LAYOUT_DEFAULT, arguments.output, arguments.cell)
     library = layout.build(sizing.load(source, arguments.cell), cell=arguments.cell)
     write(output, lambda path: library.write_gds(str(path)))
-    print(f"wrote {output}")
+    print(f"wrote {project.shown(output)}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="lacsa")
-    commands = parser.add_subparsers(dest="command", required=True)
+    argv = sys.argv[1:] if argv is None else list(argv)
+
+    # A stage parses its own options, so lacsa NAME --help shows them.
+    if argv and argv[0] in STAGES:
+        module = importlib.import_module(STAGES[argv[0]][0])
+        return module.main(argv[1:], prog=f"lacsa {argv[0]}")
+
+    parser = argparse.ArgumentParser(prog="lacsa", description="size, draw and check latch_sa, a drain-input latch "
+                                                               "sense amplifier on SKY130")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="command")
 
     render = commands.add_parser("netlist", help="render the schematic of a sizing")
     render.add_argument("--cell", default="latch_sa", help="block to render (default: %(default)s)")
@@ -81,6 +101,9 @@ def main(argv=None):
     draw.add_argument("--sizing", help=f"sizing file (default: {SIZING_DEFAULT})")
     draw.add_argument("--output", help=f"GDS to write (default: {LAYOUT_DEFAULT})")
     draw.set_defaults(run=command_layout)
+
+    for name, (_, purpose) in STAGES.items():
+        commands.add_parser(name, help=purpose, add_help=False)
 
     arguments = parser.parse_args(argv)
     try:

@@ -328,9 +328,9 @@ def summary(report):
     return lines
 
 
-def main(argv=None):
+def main(argv=None, prog="python -m lacsa.guard_ring"):
     parser = argparse.ArgumentParser(
-        prog="python -m lacsa.guard_ring",
+        prog=prog,
         description="Check the P+ guard ring and the well ties of a block.")
     parser.add_argument("gds")
     parser.add_argument("--cell", default="latch_sa")

@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import circuit, layout, lut, predict, sizing, spice, topology
+from . import circuit, layout, lut, predict, project, sizing, spice, topology
 from .aging import bench as aged_bench
 from .aging.model import AgingError
 from .equations import EstimateError
@@ -118,7 +118,7 @@ def spec_rows(*paths):
     return found
 
 
-def rows(limits=predict.LIMITS, config="signoff/latch_sa.toml"):
+def rows(limits=predict.LIMITS, config=project.default("signoff/latch_sa.toml")):
     """The rows the search judges, with their limits from the specification and the own rows."""
     entries = spec_rows(limits, config)
     found = {}
@@ -349,8 +349,8 @@ class Evaluator:
 
     def deck(self, bench, netlist_path, corner, folder):
         entry = self.corners[corner]
-        text = spice.bench_deck(f"benches/{bench}.sp", netlist_path, entry.process, entry.vdd, entry.temp,
-                                entry.params)
+        text = spice.bench_deck(project.default(f"benches/{bench}.sp"), netlist_path, entry.process, entry.vdd,
+                                entry.temp, entry.params)
         return spice.values(spice.run(text, folder, bench, may_fail=["cross_a", "cross_b"]))
 
     def aged(self, netlist_path, corner, folder):
@@ -645,8 +645,8 @@ def study(evaluator, base, seeds, record, output, folder, report=progress):
     return chosen
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lacsa.search",
+def main(argv=None, prog="python -m lacsa.search"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="size latch_sa by a seeded Optuna search over ngspice runs")
     parser.add_argument("--trials", type=int, default=120, help="trials to run (default: %(default)s)")
     parser.add_argument("--seed", type=int, default=1, help="sampler seed (default: %(default)s)")
@@ -657,21 +657,25 @@ def main(argv=None):
     parser.add_argument("--maximize", metavar="ROW",
                         help="a row that the other rows leave out of reach: the search maximizes its margin while "
                              "holding the others, where it would minimize the area")
-    parser.add_argument("--sizing", default="sizing/latch_sa.json",
-                        help="sizing whose extraction is the allowance (default: %(default)s)")
-    parser.add_argument("--extracted", default="build/extracted/latch_sa.spice",
-                        help="last extracted netlist, from make extract (default: %(default)s)")
-    parser.add_argument("--output", default="sizing/latch_sa.json", help="sizing to write (default: %(default)s)")
-    parser.add_argument("--limits", default=predict.LIMITS, help="limits file (default: %(default)s)")
-    parser.add_argument("--config", default="signoff/latch_sa.toml",
-                        help="signoff configuration with the own rows (default: %(default)s)")
-    parser.add_argument("--lut", default=str(lut.FOLDER), help="device tables of make lut (default: %(default)s)")
+    parser.add_argument("--sizing", default=project.default("sizing/latch_sa.json"),
+                        help="sizing whose extraction is the allowance (default: sizing/latch_sa.json)")
+    parser.add_argument("--extracted", default=project.default("build/extracted/latch_sa.spice"),
+                        help="last extracted netlist, from make extract (default: build/extracted/latch_sa.spice)")
+    parser.add_argument("--output", default=project.default("sizing/latch_sa.json"),
+                        help="sizing to write (default: sizing/latch_sa.json)")
+    parser.add_argument("--limits", default=predict.LIMITS,
+                        help=f"limits file (default: {project.shown(predict.LIMITS)})")
+    parser.add_argument("--config", default=project.default("signoff/latch_sa.toml"),
+                        help="signoff configuration with the own rows (default: signoff/latch_sa.toml)")
+    parser.add_argument("--lut", default=str(lut.FOLDER),
+                        help=f"device tables of make lut (default: {project.shown(lut.FOLDER)})")
     parser.add_argument("--kit", default="sky130", help="kit of the tables (default: %(default)s)")
-    parser.add_argument("--folder", default="build/search", help="trial run folders (default: %(default)s)")
+    parser.add_argument("--folder", default=project.default("build/search"),
+                        help="trial run folders (default: build/search)")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
 
-    command = "python -m lacsa.search " + " ".join(shlex.quote(item) for item in (argv or sys.argv[1:]))
+    command = f"{prog} " + " ".join(shlex.quote(item) for item in (argv or sys.argv[1:]))
     evaluator = None
     try:
         base = sizing.load(arguments.sizing, CELL)
@@ -688,7 +692,8 @@ def main(argv=None):
             released = (arguments.maximize,)
         corners = predict.read_corners(arguments.limits)
         predict.pick(corners, sorted({corner for row in judged.values() for corner in row.corners}))
-        folder = Path(arguments.folder)
+        project.jobs(arguments.jobs)
+        folder = project.writable_folder(arguments.folder)
         evaluator = Evaluator(base, extracted_text, corners, judged, folder, arguments.lut, arguments.kit,
                               arguments.jobs, released)
         if arguments.evaluate is not None:
@@ -706,15 +711,19 @@ def main(argv=None):
             print(f"seed {', '.join(f'{group} {w:g}/{l:g}' for group, (w, l) in groups.items())}: "
                   f"{estimated(evaluator, groups)}", file=sys.stderr)
         record = {"command": command, "seed": arguments.seed, "trials": arguments.trials,
-                  "seeded": not arguments.no_seeds, "allowance": arguments.extracted}
+                  "seeded": not arguments.no_seeds, "allowance": project.shown(arguments.extracted)}
         if released:
             record["maximize"] = released[0]
         study(evaluator, base, found, record, arguments.output, folder)
+    except lut.MissingTable as error:
+        print(f"lacsa.search: {error.reason}; the search reads every length and width of make lut, so build "
+              f"them with: {error.command()} --full", file=sys.stderr)
+        return 1
     except lut.LutError as error:
-        print(f"lacsa.search: {error}; the search reads the tables of make lut", file=sys.stderr)
+        print(f"lacsa.search: {error}", file=sys.stderr)
         return 1
     except (SearchError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError,
-            circuit.NetlistError, topology.RoleError, spice.SimulationError, OSError) as error:
+            circuit.NetlistError, topology.RoleError, spice.SimulationError, project.OptionError, OSError) as error:
         print(f"lacsa.search: {error}", file=sys.stderr)
         return 1
     finally:

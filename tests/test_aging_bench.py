@@ -225,7 +225,7 @@ def test_r7_fresh_skew_past_7_3_pct_reads_shorter_so_the_skew_row_holds_it(monke
     # max(105, 105.84) / 108 - 1 is -2 %: b stays the worse polarity and ages
     # 2 % faster. Row 6c can hold only while the fresh skew stays under the
     # least aged increase, which the own row polarity_skew keeps within 2 %.
-    monkeypatch.setattr(command, "run_corners", lambda arguments: [corner(*R7_RUNS)])
+    monkeypatch.setattr(command, "run_corners", lambda arguments: ([corner(*R7_RUNS)], {}))
     assert corner(*R7_RUNS).min_increase == pytest.approx(-2.0, abs=0.01)
     assert run_main(["--netlist", SCHEMATIC])[0] == 1
     assert OWN_ROWS["polarity_skew"]["max"] == 2
@@ -233,7 +233,7 @@ def test_r7_fresh_skew_past_7_3_pct_reads_shorter_so_the_skew_row_holds_it(monke
 
 @orders(slowed("zeros", SKEWED, (5.0, -2.0), predicted=(5.0, 0.0)))
 def test_fresh_skew_within_2_pct_does_not_fail_a_design_that_slows(monkeypatch, runs):
-    monkeypatch.setattr(command, "run_corners", lambda arguments: [corner(*runs)])
+    monkeypatch.setattr(command, "run_corners", lambda arguments: ([corner(*runs)], {}))
     assert corner(*runs).min_increase > 0
     assert run_main(["--netlist", SCHEMATIC]) == (0, "", "")
 
@@ -315,7 +315,7 @@ def test_a_run_without_increase_leaves_the_prediction_error_out(still, first):
 # ----------------------------------------------------------------------------
 
 def exit_of(monkeypatch, *results):
-    monkeypatch.setattr(command, "run_corners", lambda arguments: list(results))
+    monkeypatch.setattr(command, "run_corners", lambda arguments: (list(results), {}))
     return run_main(["--netlist", SCHEMATIC])
 
 
@@ -396,11 +396,15 @@ def test_corner_not_in_the_limits_file_fails(tmp_path):
                                                                   "--folder", tmp_path)
 
 
-def test_missing_tables_fail(tmp_path):
+def test_missing_tables_fail_the_corner_and_name_the_command_that_builds_them(tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()
-    err = refused("--netlist", SCHEMATIC, "--corner", "tt", "--lut", empty, "--folder", tmp_path / "runs")
-    assert "no table" in err
+    code, out, err = run_main(("--netlist", SCHEMATIC, "--corner", "tt", "--lut", empty,
+                               "--folder", tmp_path / "runs"))
+    assert code == 1 and out == ""
+    assert err.splitlines()[0].startswith("[1/1] tt could not run, ")
+    assert err.splitlines()[1].startswith("lacsa.aging: tt could not run: no table ")
+    assert err.splitlines()[1].endswith(f"; build it with: lacsa lut --folder {empty} --bench {SCHEMATIC}")
 
 
 @pytest.fixture
@@ -461,7 +465,7 @@ def table_rows(out):
 
 def test_bench_passes_at_tt_with_equal_fresh_polarities(standalone):
     code, out, err = standalone
-    assert code == 0 and err == "", err
+    assert code == 0 and re.fullmatch(r"\[1/1\] tt \d+\.\d s\n", err), err
     fresh_a, fresh_b = fresh_delays(out)
     assert 100 * abs(fresh_a - fresh_b) / min(fresh_a, fresh_b) <= 2
     assert list(table_rows(out)) == WORKLOADS + [bench.FULL]

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -199,12 +202,83 @@ def test_help_shows_the_defaults(command, default):
     assert "default: latch_sa" in text
 
 
-def test_netlist_without_output_leaves_the_committed_schematic(tmp_path):
-    (tmp_path / "sizing").mkdir()
-    (tmp_path / "sizing" / "latch_sa.json").write_text(SIZING.read_text())
+def test_netlist_run_elsewhere_reads_and_writes_under_the_project_root(tmp_path):
+    committed_schematic = (ROOT / "cells" / "latch_sa.spice").read_bytes()
     done = subprocess.run([sys.executable, "-m", "lacsa", "netlist"], cwd=tmp_path,
                           capture_output=True, text=True, env={"PYTHONPATH": str(ROOT)})
     assert done.returncode == 0, done.stderr
     assert done.stdout == "wrote build/netlist/latch_sa.spice\n"
-    assert (tmp_path / "build" / "netlist" / "latch_sa.spice").is_file()
-    assert not (tmp_path / "cells").exists()
+    written = (ROOT / "build" / "netlist" / "latch_sa.spice").read_text()
+    assert "from sizing/latch_sa.json." in written
+    assert (ROOT / "cells" / "latch_sa.spice").read_bytes() == committed_schematic
+    assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------------
+# The lacsa command and its stages
+# ----------------------------------------------------------------------------
+
+STAGES = ("netlist", "layout", "lut", "predict", "age", "guard-ring", "search", "offset", "predict-space")
+MODULES = {"lut": "lacsa.lut", "predict": "lacsa.predict", "age": "lacsa.aging", "guard-ring": "lacsa.guard_ring",
+           "search": "lacsa.search", "offset": "lacsa.checks.monte_carlo",
+           "predict-space": "lacsa.checks.predict_space"}
+
+
+def lacsa_command(*argv, cwd):
+    script = Path(sys.executable).parent / "lacsa"
+    return subprocess.run([str(script), *argv], cwd=cwd, capture_output=True, text=True)
+
+
+def test_lacsa_lists_every_stage_with_one_line_each(tmp_path):
+    done = lacsa_command("--help", cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    listing = done.stdout[done.stdout.index("command\n"):done.stdout.index("options:")]
+    names = re.findall(r"(?m)^    (\S+)", listing)
+    assert names == list(STAGES)
+
+
+@pytest.mark.parametrize("stage", STAGES)
+def test_each_stage_takes_its_own_options_under_the_lacsa_command(tmp_path, stage):
+    done = lacsa_command(stage, "--help", cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith(f"usage: lacsa {stage} ")
+
+
+@pytest.mark.parametrize("stage, module", MODULES.items())
+def test_the_python_forms_stay(stage, module):
+    done = subprocess.run([sys.executable, "-m", module, "--help"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.startswith(f"usage: python -m {module} ")
+    under_lacsa = lacsa_command(stage, "--help", cwd=ROOT).stdout
+    assert under_lacsa.split("\n\n", 1)[1] == done.stdout.split("\n\n", 1)[1]
+
+
+def test_an_unknown_stage_is_refused(tmp_path):
+    done = lacsa_command("nostage", cwd=tmp_path)
+    assert done.returncode == 2 and "invalid choice: 'nostage'" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Table build as a file target
+# ----------------------------------------------------------------------------
+
+def make_dry_run(folder, target):
+    done = subprocess.run(["make", "--dry-run", target], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_table_build_runs_again_only_when_its_inputs_change(tmp_path):
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    inputs = ["sizing/latch_sa.json", "benches/stimulus.sp", "lacsa/layout.py", "lacsa/lut/sweep.py"]
+    for name in ["pyproject.toml", ".venv/installed", *inputs, "build/lut/latch_sa.swept"]:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text("")
+    for age, name in enumerate(["pyproject.toml", ".venv/installed", *inputs, "build/lut/latch_sa.swept"]):
+        os.utime(tmp_path / name, (1e9 + age, 1e9 + age))
+
+    assert "lacsa.lut" not in make_dry_run(tmp_path, "lut-sizing")
+    for name in inputs:
+        os.utime(tmp_path / name, (2e9, 2e9))
+        assert "-m lacsa.lut\n" in make_dry_run(tmp_path, "lut-sizing"), name
+        os.utime(tmp_path / name, (1e9, 1e9))

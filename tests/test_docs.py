@@ -81,3 +81,40 @@ def test_a_broken_table_warns(text, message):
 
 def test_a_good_table_does_not_warn():
     assert warnings_of(GOOD_TABLE) == ""
+
+
+# ----------------------------------------------------------------------------
+# README
+# ----------------------------------------------------------------------------
+
+README = (ROOT / "README.md").read_text()
+
+
+def table_cells(text, heading):
+    """First cells of the markdown table that follows a line starting with heading."""
+    lines = text[text.index(heading):].splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("|"))
+    cells = []
+    for line in lines[start + 2:]:
+        if not line.startswith("|"):
+            break
+        cells.append(line.split("|")[1].strip().strip("`"))
+    return cells
+
+
+def test_readme_gives_every_lacsa_command_in_its_table():
+    from lacsa.__main__ import STAGES
+    listed = table_cells(README, "| Command")
+    assert listed == [f"lacsa {name}" for name in ("netlist", "layout", *STAGES)]
+
+
+def test_readme_gives_every_make_target_that_runs_a_stage():
+    phony = " ".join(line.split(":", 1)[1] for line in (ROOT / "Makefile").read_text().splitlines()
+                     if line.startswith(".PHONY:")).split()
+    listed = {cell.removeprefix("make ") for cell in table_cells(README, "| Target")}
+    left_out = {"all", "netlist", "layout", "signoff", "test", "clean", "search-unseeded"}
+    assert set(phony) - left_out == listed
+
+
+def test_readme_says_which_python_runs_lacsa():
+    assert ".venv/bin/python -m lacsa" in README and "system python" in README

@@ -188,3 +188,16 @@ def test_make_target_runs_the_check_outside_ci():
     recipe = re.search(r"(?m)^predict-space:.*\n\t(.*)", text)
     assert recipe and "-m lacsa.checks.predict_space" in recipe[1] and "build/predict-space" in recipe[1]
     assert text.index("offset-500:") < text.index("predict-space:") < text.index("Sign-off and tests")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_are_one_line(capsys, tmp_path, jobs):
+    assert predict_space.main(["--jobs", jobs, "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"lacsa.checks.predict_space: --jobs {jobs}: at least one run at once is needed\n"
+    assert not (tmp_path / "out").exists()
+
+
+def test_an_out_folder_under_a_file_is_one_line(capsys, tmp_path):
+    (tmp_path / "plain").write_text("")
+    assert predict_space.main(["--out", str(tmp_path / "plain" / "out")]) == 1
+    assert capsys.readouterr().err.endswith(f"{tmp_path / 'plain'} is not a folder\n")

@@ -237,9 +237,17 @@ def test_missing_extraction_fails(capsys, tmp_path):
     assert "no extracted netlist, run make extract" in line
 
 
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_jobs_below_one_are_one_line(capsys, tmp_path, jobs):
+    assert refused(capsys, tmp_path, "--extracted", SCHEMATIC, "--jobs", jobs) == (
+        f"lacsa.search: --jobs {jobs}: at least one run at once is needed")
+    assert not (tmp_path / "run").exists()
+
+
 def test_missing_tables_fail(capsys, tmp_path):
     line = refused(capsys, tmp_path, "--extracted", SCHEMATIC, "--lut", tmp_path / "empty")
-    assert line.startswith("lacsa.search: no table ") and "python -m lacsa.lut" in line
+    assert line.startswith("lacsa.search: no table ")
+    assert line.endswith(f"build them with: lacsa lut --folder {tmp_path / 'empty'} --full")
 
 
 # ----------------------------------------------------------------------------

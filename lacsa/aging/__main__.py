@@ -3,18 +3,17 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import circuit, lut, predict, spice, topology
-from ..equations import EstimateError
+from .. import lut, predict, project, spice, topology
+from ..equations import latch_sa as equations
 from . import bench
 from .model import LIFETIME, YEAR, AgingError
 
-ERRORS = (AgingError, predict.CheckError, EstimateError, lut.LutError, circuit.NetlistError, topology.RoleError,
-          spice.SimulationError)
+ERRORS = predict.ERRORS + (topology.RoleError,)
 
 
 def run_corner(corner, netlist_path, header, folder, arguments):
@@ -27,6 +26,7 @@ def run_corner(corner, netlist_path, header, folder, arguments):
 def run_signoff(arguments):
     """One corner of the signoff command bench."""
     corner, header, netlist, folder = predict.signoff_corner(arguments.netlist)
+    predict.check_conditions(corner, arguments.kit)
     aged = run_corner(corner, netlist, header, folder, arguments)
     print(bench.table(aged))
     for name, value in bench.figures(aged):
@@ -36,14 +36,24 @@ def run_signoff(arguments):
 
 
 def run_corners(arguments):
-    corners = predict.pick(predict.read_corners(arguments.limits), arguments.corner or [])
+    """Every corner that runs, and {corner: reason} of those that could not."""
+    corners = predict.standalone(arguments)
+
+    # A netlist that can't be read fails once, not at every corner.
+    netlist_text = predict.read_netlist(arguments.netlist)
+    bench.roles(netlist_text)
+    equations.Latch.read(netlist_text)
 
     def one(corner):
         header = spice.header(corner.process, corner.vdd, corner.temp, corner.params)
-        return run_corner(corner, arguments.netlist, header, Path(arguments.folder) / corner.name, arguments)
+        try:
+            return run_corner(corner, arguments.netlist, header, Path(arguments.folder) / corner.name, arguments)
+        except lut.LutError as error:
+            raise predict.tables_command(error, arguments.netlist) from None
 
-    with ThreadPoolExecutor(max_workers=arguments.jobs or spice.workers()) as pool:
-        results = list(pool.map(one, corners))
+    results, failed = predict.run_each(corners, one, arguments.jobs, ERRORS)
+    if not results:
+        return results, failed
     for aged in results:
         print(bench.table(aged) + "\n")
     shortest = min(results, key=lambda aged: aged.min_increase)
@@ -53,13 +63,13 @@ def run_corners(arguments):
         worst = max(judged, key=lambda aged: aged.prediction_error)
         print(f"worst error of the estimate {worst.prediction_error:.1f} % at {worst.corner}, "
               f"limit {bench.LIMIT_PCT:g} %")
-    return results
+    return results, failed
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lacsa.aging",
+def main(argv=None, prog="python -m lacsa.aging"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="age latch_sa under its workloads and measure the delay it costs")
-    predict.add_arguments(parser, "build/aging")
+    predict.add_arguments(parser, project.default("build/aging"))
     parser.add_argument("--age", type=float, default=LIFETIME / YEAR,
                         help="years of use at which every shift is taken, at most the lifetime of "
                              f"{LIFETIME / YEAR:g} years, at which a fully stressed PMOS shifts by "
@@ -67,16 +77,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        if not 0 < arguments.age <= LIFETIME / YEAR:
+        if not 0 < arguments.age <= LIFETIME / YEAR or not math.isfinite(arguments.age):
             raise AgingError(f"--age {arguments.age:g}: an age of more than 0 and at most the lifetime of "
                              f"{LIFETIME / YEAR:g} years is needed")
-        if "SIGNOFF_CORNER" in os.environ and not arguments.corner:
+        if "SIGNOFF_CORNER" in os.environ and not arguments.corner and not predict.own_given(arguments):
             run_signoff(arguments)
             return 0
-        if arguments.netlist is None:
-            raise AgingError("no --netlist, and not run by signoff")
-        results = run_corners(arguments)
-    except ERRORS as error:
+        results, failed = run_corners(arguments)
+    except ERRORS + (project.OptionError,) as error:
         print(f"lacsa.aging: {error}", file=sys.stderr)
         return 1
 
@@ -94,7 +102,9 @@ def main(argv=None):
     if missed:
         print(f"lacsa.aging: estimate of the aged increase outside {bench.LIMIT_PCT:g} % at {len(missed)} "
               f"corner(s): {', '.join(missed)}", file=sys.stderr)
-    return 1 if shortened or unjudged or missed else 0
+    for corner, reason in failed.items():
+        print(f"lacsa.aging: {corner} could not run: {reason}", file=sys.stderr)
+    return 1 if shortened or unjudged or missed or failed else 0
 
 
 if __name__ == "__main__":

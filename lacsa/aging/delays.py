@@ -6,11 +6,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
+from .. import project, spice
 from . import shift
 from .model import AgingError
 
-SENSE       = "benches/sense.sp"
+SENSE       = project.default("benches/sense.sp")
 INSTANCES   = ("xdut_a", "xdut_b")
 MEASURED    = "* measured cycle"
 ENERGY      = "* energy"

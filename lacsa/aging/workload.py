@@ -6,11 +6,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import circuit, spice
+from .. import circuit, project, spice
 from . import activity
 from .model import AgingError
 
-DECK     = "benches/workload.sp"
+DECK     = project.default("benches/workload.sp")
 INSTANCE = "xdut"
 STEP     = 10e-12    # s, largest transient step
 TIMING   = ("t_pc", "t_develop", "edge")

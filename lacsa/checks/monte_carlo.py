@@ -14,14 +14,14 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import predict
+from .. import predict, project
 
-CONFIG  = "signoff/latch_sa.toml"
-LIMITS  = "signoff/latch_sa.limits.toml"
+CONFIG  = project.default("signoff/latch_sa.toml")
+LIMITS  = project.default("signoff/latch_sa.limits.toml")
 BENCH   = "offset"
 ROW     = "offset"
 FIGURE  = "offset_mv"
-OUT     = "build/monte_carlo"
+OUT     = project.default("build/monte_carlo")
 HEADER  = ["row", "where", "value", "unit", "netlist"]
 
 # signoff sim and signoff run give sample k (from 1) of a row the ngspice seed
@@ -219,8 +219,8 @@ def judge(results, faults, limit):
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lacsa.checks.monte_carlo",
+def main(argv=None, prog="python -m lacsa.checks.monte_carlo"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="hold the offset sigma of own mismatch samples to a limit "
                                                  "at every corner, on the extracted layout")
     parser.add_argument("--samples", type=int, default=CHECK_SAMPLES,
@@ -230,7 +230,7 @@ def main(argv=None):
     parser.add_argument("--limit", type=float, default=CHECK_LIMIT_MV,
                         help="largest sigma in mV (default: %(default)s)")
     parser.add_argument("--corner", action="append", help="corner of the limits file (default: every corner)")
-    parser.add_argument("--out", default=OUT, help="run folders, one a corner (default: %(default)s)")
+    parser.add_argument("--out", default=OUT, help=f"run folders, one a corner (default: {project.shown(OUT)})")
     arguments = parser.parse_args(argv)
 
     try:

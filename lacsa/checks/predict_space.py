@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from .. import circuit, layout, lut, netlist, predict, search, sizing, spice, topology
+from .. import circuit, layout, lut, netlist, predict, project, search, sizing, spice, topology
 from ..aging.model import AgingError
 from ..equations import EstimateError
 from ..lut import kits, sweep
@@ -21,10 +21,10 @@ from ..lut.__main__ import sizing_geometries
 CELL     = "latch_sa"
 SEED     = 8
 COUNT    = 12
-CASES    = "tests/cases/predict_space"
-OUT      = "build/predict-space"
+CASES    = project.default("tests/cases/predict_space")
+OUT      = project.default("build/predict-space")
 CORNERS  = ("tt", "ss_lv_hot", "ff_hv_cold")
-BENCHES  = ("benches/stimulus.sp",)
+BENCHES  = (project.default("benches/stimulus.sp"),)
 GENERATE = "python -m lacsa.checks.predict_space --generate"
 
 
@@ -266,19 +266,21 @@ def misses(outcomes):
 # Command line
 # ----------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lacsa.checks.predict_space",
+def main(argv=None, prog="python -m lacsa.checks.predict_space"):
+    parser = argparse.ArgumentParser(prog=prog,
                                      description="hold the estimated fresh delay and aged increase to ngspice "
                                                  "on sizings drawn across the search's ranges")
     parser.add_argument("--generate", action="store_true",
                         help="write the drawn sizings into --cases and run nothing")
     parser.add_argument("--seed", type=int, default=SEED, help="seed of the draw (default: %(default)s)")
-    parser.add_argument("--cases", default=CASES, help="folder of the drawn sizings (default: %(default)s)")
+    parser.add_argument("--cases", default=CASES,
+                        help=f"folder of the drawn sizings (default: {project.shown(CASES)})")
     parser.add_argument("--corner", action="append",
                         help=f"corner of the limits file (default: {', '.join(CORNERS)})")
-    parser.add_argument("--limits", default=predict.LIMITS, help="limits file of the corners (default: %(default)s)")
+    parser.add_argument("--limits", default=predict.LIMITS,
+                        help=f"limits file of the corners (default: {project.shown(predict.LIMITS)})")
     parser.add_argument("--kit", default="sky130", help="kit of the tables (default: %(default)s)")
-    parser.add_argument("--out", default=OUT, help="schematics, tables and runs (default: %(default)s)")
+    parser.add_argument("--out", default=OUT, help=f"schematics, tables and runs (default: {project.shown(OUT)})")
     parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
 
@@ -295,7 +297,9 @@ def main(argv=None):
         cases = read_cases(arguments.cases)
         corners = predict.pick(predict.read_corners(arguments.limits), arguments.corner or list(CORNERS))
         kits.find(arguments.kit)
-    except (sizing.SizingError, layout.LayoutError, predict.CheckError, lut.LutError) as error:
+        project.jobs(arguments.jobs)
+        project.writable_folder(arguments.out, "--out")
+    except (sizing.SizingError, layout.LayoutError, predict.CheckError, lut.LutError, project.OptionError) as error:
         print(f"lacsa.checks.predict_space: {error}", file=sys.stderr)
         return 1
 

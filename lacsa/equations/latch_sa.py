@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from .. import circuit, lut, topology
+from .. import circuit, lut, project, topology
 from . import EstimateError, largest
 from .alpha import fit
 
@@ -58,7 +58,8 @@ class Stimulus:
     driver: dict     # polarity: (w, l) of the enable driver
 
     @classmethod
-    def read(cls, sense="benches/sense.sp", stimulus="benches/stimulus.sp"):
+    def read(cls, sense=project.default("benches/sense.sp"),
+             stimulus=project.default("benches/stimulus.sp")):
         try:
             text = Path(sense).read_text()
         except OSError as error:

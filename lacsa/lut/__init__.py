@@ -2,33 +2,76 @@
 # __init__.py    Device tables, looked up by quantity name
 # ----------------------------------------------------------------------------
 
+import math
+import shlex
 import zipfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
 
-from .kits import LutError, find as find_kit
+from .. import project
+from .kits import KITS, LutError, find as find_kit
 
-FOLDER     = Path("build/lut")
-QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cdd")
-AXES       = ("vsb", "vds", "vgs")
-FORMAT     = 1
+FOLDER      = project.default("build/lut")
+DEFAULT_KIT = "sky130"
+COMMAND     = "lacsa lut"
+QUANTITIES  = ("id", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cdd")
+AXES        = ("vsb", "vds", "vgs")
+FORMAT      = 1
+
+
+class MissingTable(LutError):
+    """A table or a geometry that the build did not sweep, with the command that sweeps it."""
+
+    def __init__(self, reason, folder=FOLDER, kit=DEFAULT_KIT, temp=None):
+        self.reason = reason
+        self.folder = Path(folder)
+        self.kit = kit
+        self.temp = temp
+        super().__init__(f"{reason}; build it with: {self.command()}")
+
+    def command(self, bench=None):
+        words = COMMAND.split()
+        if self.folder.resolve() != FOLDER.resolve():
+            words += ["--folder", str(self.folder)]
+        if self.kit != DEFAULT_KIT:
+            words += ["--kit", self.kit]
+        known = KITS[self.kit].temps if self.kit in KITS else ()
+        if self.temp is not None and self.temp not in known:
+            words += ["--temp", f"{self.temp:g}"]
+        if bench is not None:
+            words += ["--bench", str(bench)]
+        return shlex.join(words)
+
+
+def whole_degrees(temp):
+    """temp in C as an int; the tables are kept at whole degrees only."""
+    try:
+        value = float(temp)
+    except (TypeError, ValueError):
+        raise LutError(f"temperature {temp!r} is not a number") from None
+    if not math.isfinite(value) or abs(value - round(value)) > 1e-9:
+        raise LutError(f"temperature {value:g} C is not a whole number of degrees, "
+                       f"and the tables are kept at whole degrees only")
+    return int(round(value))
 
 
 def table_path(folder, kit, device, process, temp):
-    return Path(folder) / kit / f"{device}_{process}_{int(temp)}.npz"
+    return Path(folder) / kit / f"{device}_{process}_{whole_degrees(temp)}.npz"
 
 
 def mismatch_path(folder, kit, device):
     return Path(folder) / kit / f"{device}_mismatch.npz"
 
 
-def geometry_index(widths, lengths, w, l, where):
+def geometry_index(widths, lengths, w, l, where, origin=None):
+    """Row of w by l; origin (folder, kit, temp) makes a geometry that was not swept a MissingTable."""
     hits = numpy.flatnonzero((numpy.abs(widths - w) < 1e-6) & (numpy.abs(lengths - l) < 1e-6))
     if not len(hits):
         swept = ", ".join(f"{a:g}/{b:g}" for a, b in zip(widths, lengths))
-        raise LutError(f"{where} has no geometry w={w:g} l={l:g} um (swept w/l: {swept})")
+        reason = f"{where} has no geometry w={w:g} l={l:g} um (swept w/l: {swept})"
+        raise LutError(reason) if origin is None else MissingTable(reason, *origin)
     return int(hits[0])
 
 
@@ -58,7 +101,7 @@ def rectangle(widths, lengths, w, l):
     return None, None
 
 
-def geometry_weights(widths, lengths, w, l, where, between=False, logarithmic=False):
+def geometry_weights(widths, lengths, w, l, where, between=False, logarithmic=False, origin=None):
     """[(index, weight)] of the swept geometries that give w by l.
 
     A swept geometry gives itself. With between, a geometry inside the swept
@@ -70,7 +113,7 @@ def geometry_weights(widths, lengths, w, l, where, between=False, logarithmic=Fa
     if len(hits):
         return [(int(hits[0]), 1.0)]
     if not between:
-        return [(geometry_index(widths, lengths, w, l, where), 1.0)]
+        return [(geometry_index(widths, lengths, w, l, where, origin), 1.0)]
     across, along = rectangle(widths, lengths, w, l)
     if across is None:
         raise LutError(f"{where}: w={w:g} l={l:g} um has no four swept geometries around it "
@@ -91,9 +134,9 @@ def geometry_weights(widths, lengths, w, l, where, between=False, logarithmic=Fa
     return list(weights.items())
 
 
-def read_npz(path, keys):
+def read_npz(path, keys, origin):
     if not path.is_file():
-        raise LutError(f"no table {path}; build it with python -m lacsa.lut")
+        raise MissingTable(f"no table {path}", *origin)
     try:
         with numpy.load(path, allow_pickle=False) as stored:
             found = {key: stored[key] for key in stored.files}
@@ -130,14 +173,20 @@ class Table:
     between: bool = False     # blend geometries that were not swept
     blended: dict = field(default_factory=dict, repr=False)
 
+    @property
+    def origin(self):
+        """Folder, kit and temperature that a missing geometry's build command names."""
+        return Path(self.path).parent.parent, self.kit, self.temp
+
     def geometry(self, w, l):
-        return geometry_index(self.widths, self.lengths, w, l, self.path)
+        return geometry_index(self.widths, self.lengths, w, l, self.path, self.origin)
 
     def values(self, quantity, w, l):
         """The table of quantity over the bias axes at w by l, blended when between allows."""
         key = (quantity, round(w, 6), round(l, 6))
         if key not in self.blended:
-            weights = geometry_weights(self.widths, self.lengths, w, l, self.path, self.between)
+            weights = geometry_weights(self.widths, self.lengths, w, l, self.path, self.between,
+                                       origin=self.origin)
             if len(weights) == 1:
                 return self.data[quantity][weights[0][0]]
             self.blended[key] = sum(weight * self.data[quantity][index] for index, weight in weights)
@@ -177,13 +226,14 @@ class Table:
         return self.lookup("id", w, l, 0.0, vds, 0.0)
 
 
-def load(device, process, temp, folder=FOLDER, kit="sky130", between=False):
+def load(device, process, temp, folder=FOLDER, kit=DEFAULT_KIT, between=False):
     chosen = find_kit(kit)
     chosen.polarity(device)
     if process not in chosen.processes:
         raise LutError(f"kit {kit} has no process corner {process!r} (known: {', '.join(chosen.processes)})")
+    temp = whole_degrees(temp)
     path = table_path(folder, kit, device, process, temp)
-    found = read_npz(path, ("format", "widths", "lengths", *AXES, *QUANTITIES))
+    found = read_npz(path, ("format", "widths", "lengths", *AXES, *QUANTITIES), (folder, kit, temp))
     shape = (len(found["widths"]), *(len(found[axis]) for axis in AXES))
     for quantity in QUANTITIES:
         if found[quantity].shape != shape:
@@ -196,7 +246,7 @@ def load(device, process, temp, folder=FOLDER, kit="sky130", between=False):
                  data={quantity: found[quantity].astype(float) for quantity in QUANTITIES}, between=between)
 
 
-def sigma_vth(device, w, l, folder=FOLDER, kit="sky130", between=False):
+def sigma_vth(device, w, l, folder=FOLDER, kit=DEFAULT_KIT, between=False):
     """Threshold sigma (V) of one device of w by l, from the kit's mismatch models.
 
     With between, a geometry inside the swept grid is blended from its four
@@ -204,6 +254,7 @@ def sigma_vth(device, w, l, folder=FOLDER, kit="sky130", between=False):
     """
     find_kit(kit).polarity(device)
     path = mismatch_path(folder, kit, device)
-    found = read_npz(path, ("format", "widths", "lengths", "sigma", "samples"))
-    weights = geometry_weights(found["widths"], found["lengths"], w, l, path, between, logarithmic=True)
+    found = read_npz(path, ("format", "widths", "lengths", "sigma", "samples"), (folder, kit, None))
+    weights = geometry_weights(found["widths"], found["lengths"], w, l, path, between, logarithmic=True,
+                               origin=(folder, kit, None))
     return float(numpy.exp(sum(weight * numpy.log(found["sigma"][index]) for index, weight in weights)))

@@ -1,6 +1,12 @@
 # lacsa
 
-lacsa sizes, lays out and signs off latch_sa, a drain-input latch-type SRAM sense amplifier on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8). The block follows the topology of "BTI Impact on SRAM Sense Amplifier" (Agbo, Khan and Hamdioui, section II.A), with PMOS pass devices because the bitlines are precharged to VDD. It is held to its specification over the tt, ss, ff, sf and fs corners, 1.62 V to 1.98 V and -40 C to 125 C, after extraction.
+lacsa sizes, lays out and signs off latch_sa, a drain-input latch-type SRAM sense amplifier on the SKY130 1.8 V devices (nfet_01v8, pfet_01v8). The block follows the topology of "BTI Impact on SRAM Sense Amplifier" (Agbo, Khan and Hamdioui, section II.A), with PMOS pass devices because the bitlines are precharged to VDD. It is held to its specification over the tt, ss, ff, sf and fs corners, 1.62 V to 1.98 V and -40 C to 125 C, fresh and after BTI aging, on the extracted layout.
+
+## What exists today
+
+latch_sa has a schematic, a layout that is clean in DRC and LVS, and ngspice benches that signoff runs on the extracted netlist at the 21 corners of the specification. lacsa holds a delay, offset, energy and leakage estimate built on swept device tables, the BTI aging model with its workloads and aged bench, a prediction check that holds the estimate to ngspice, and a seeded sizing search. The search has not yet found a sizing that holds every row with its 15 % margin, so sizing/latch_sa.json is still the hand sizing.
+
+The last signoff run (the clean-clone CI run of commit 2355511) ended SIGNOFF OPEN. Every row of the specification was met except restoration (0.743 VDD at sf_hv_hot against its limit, out of reach with the present floorplan in three recorded attempts). signoff/pending lists that row and every part that is not built yet (the kickback and energy characterisation, the views, the study, the other two latch forms and the column). The datasheet in doc/datasheet.rst gives the block's ports, timing and every figure with the run that made it. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Commands
 
@@ -9,9 +15,61 @@ On a fresh machine, from the project's root:
     make          # builds the schematic and layout from source, then runs signoff on them
     make test     # runs the tests
 
-`make` creates a Python 3.11 virtual environment in .venv with the pinned packages of pyproject.toml (numpy, jinja2, gdstk, klayout, optuna, and pytest and docutils for the tests) on its first run. Before signoff it sweeps the device tables of the committed sizing into build/lut (`make lut-sizing`), which the prediction check and the aged bench read. `make lut` sweeps every length and width that the sizing search will use. `make predict` and `make aged` run the prediction check and the aged bench at every corner on a fresh extraction outside signoff. Before signoff, `make` also runs the aged-delay test (`make aged-schematic`), the aged bench on the committed schematic at every corner, which fails when aging shortens the worse-polarity delay. Every aged figure is taken at the end of the 10-year lifetime, and `python -m lacsa.aging --age YEARS` takes the shifts at an earlier age through equation 1. `make cells` renders the committed schematic in cells/ from the sizing. Every other command writes under build/, and the `--help` of each `python -m` command below shows its defaults.
+`make` creates a Python 3.11 virtual environment in .venv on its first run, with the pinned packages of pyproject.toml (numpy, jinja2, gdstk, klayout, optuna, and pytest and docutils for the tests) and lacsa itself, installed editable from this clone. Run lacsa with that environment's python, `.venv/bin/python -m lacsa ...`, or put it on the path (`. .venv/bin/activate`) and run `lacsa ...`. The system python lacks these packages, and lacsa will not import under it.
 
-The sizing search runs by hand, outside CI. `make lut` sweeps the tables that it reads, and `make search` then runs `python -m lacsa.search` on the last extraction of the committed sizing (`make extract`), with a seeded Optuna TPE sampler and a counted number of trials (SEARCH_TRIALS, SEARCH_SEED and SEARCH_FLAGS set them). It writes sizing/latch_sa.json only when a trial holds every row it judges with 15 % margin, and fails otherwise. `make search-unseeded` runs the same study without the equation seeds, into build/. Before a new sizing is committed, `make offset-check` runs 30 mismatch samples at every corner with seeds other than signoff's and must read at most 11.7 mV, and `make offset-500` runs 500 samples at every corner (about an hour on 8 cores). `make predict-space` holds the delay estimate to ngspice on 12 sizings drawn across the search's ranges (tests/cases/predict_space), at three corners on the schematic, in about two minutes on 4 cores.
+Every stage is a subcommand of `lacsa` and also runs as `python -m MODULE`. `lacsa --help` lists them, and `lacsa STAGE --help` gives each one's options and defaults. The defaults are read from and written under the project's root, wherever the command runs.
+
+| Command              | Module                    | Use                                                                     |
+|----------------------|---------------------------|-------------------------------------------------------------------------|
+| `lacsa netlist`      | `lacsa`                   | Render the schematic of a sizing (build/netlist, or cells/ by `make cells`) |
+| `lacsa layout`       | `lacsa`                   | Draw the layout of a sizing into build/gds                              |
+| `lacsa lut`          | `lacsa.lut`               | Sweep the devices into the tables that the estimate reads (build/lut)   |
+| `lacsa predict`      | `lacsa.predict`           | Hold the estimated fresh delay and aged increase to ngspice             |
+| `lacsa age`          | `lacsa.aging`             | Age the block under its workloads and measure the delay that it costs   |
+| `lacsa guard-ring`   | `lacsa.guard_ring`        | Check the guard ring and well ties of a GDS                             |
+| `lacsa search`       | `lacsa.search`            | Size the block by a seeded Optuna search over ngspice runs              |
+| `lacsa offset`       | `lacsa.checks.monte_carlo`| Offset sigma of own mismatch samples at every corner, through `signoff sim` |
+| `lacsa predict-space`| `lacsa.checks.predict_space` | Hold the estimate to ngspice on 12 sizings across the search's ranges |
+
+The make targets below run these stages with the project's settings.
+
+| Target                 | Use                                                                                   |
+|------------------------|---------------------------------------------------------------------------------------|
+| `make lut-sizing`      | Tables of the committed sizing and the bench's drivers, skipped when up to date       |
+| `make lut`             | Tables of every length and width that the search uses, skipped when up to date       |
+| `make extract`         | Extract the layout with `signoff extract` into build/extracted                        |
+| `make predict`         | Prediction check at every corner on a fresh extraction                                |
+| `make aged`            | Aged bench at every corner on a fresh extraction                                      |
+| `make aged-schematic`  | Aged bench on the committed schematic at every corner, run by `make` before signoff   |
+| `make cells`           | Render the committed schematic in cells/ from the sizing                              |
+| `make search`          | Sizing search on the last extraction (SEARCH_TRIALS, SEARCH_SEED, SEARCH_FLAGS)        |
+| `make offset-check`    | 30 mismatch samples a corner, held to 11.7 mV before a new sizing is committed        |
+| `make offset-500`      | 500 mismatch samples a corner (about an hour on 8 cores)                              |
+| `make predict-space`   | The estimate on 12 drawn sizings at three corners (about two minutes on 4 cores)      |
+
+A command that runs for long prints one line to standard error as each corner or table ends, for example `[5/21] ss_lv_cold 21.3 s`. A corner that can't run (one outside the tables, for example) does not hide the others. Their results are printed, and the command then fails, naming each corner that could not run and why.
+
+## Own conditions
+
+`lacsa predict` and `lacsa age` run the corners of the specification (signoff/latch_sa.limits.toml) by default, or some of them with `--corner`. A corner of one's own is given on the command line, and is run exactly as a corner of the limits file:
+
+    lacsa lut --temp -40 27 85 125
+    lacsa age --netlist build/extracted/latch_sa.spice \
+        --process tt --vdd 1.5 --temp 85 --cload 20f --cbl 150f --dvbl 0.1 --dvth 0.05
+
+A value may carry a SPICE scale (20f) and a unit of V or F. A parameter that is left out takes the value that every corner of the specification shares (5 fF load, 50 fF bitlines, 100 mV differential, 30 mV end-of-life PMOS shift). Conditions are refused, naming the one at fault, before ngspice starts: a supply outside 0 to 2 V, a negative load, a bitline of 0 F or less, a differential outside 0 to VDD, an end-of-life shift outside 0 to 200 mV, or a value that is not a finite number.
+
+The estimate reads device tables, which hold the following ranges:
+
+| Axis          | Range                                                                  |
+|---------------|------------------------------------------------------------------------|
+| Process       | tt, ss, ff, sf, fs                                                     |
+| Temperature   | -40, 27 and 125 C, and any whole degree given to `lacsa lut --temp`     |
+| VGS, VDS      | 0 to 2 V (so a supply of at most 2 V)                                  |
+| VSB           | 0 to 1.6 V                                                             |
+| Geometry      | the committed sizing, the bench's drivers and any `--bench` deck; with `--full`, widths 0.42 to 5 um and lengths 0.15 to 1 um |
+
+A corner whose tables are missing fails with the exact `lacsa lut` command that builds them. `lacsa lut` adds the tables and geometries that a folder lacks and keeps the others, and writes each table whole or not at all.
 
 ## Tools the project needs
 
@@ -26,14 +84,15 @@ The tests (`make test`) need Python 3.11, ngspice and the sky130A PDK under $PDK
 | lacsa/sizing.py      | Sizing checks against the topology and the tool's range         |
 | lacsa/templates/     | Jinja2 schematic template                                       |
 | cells/latch_sa.spice | Schematic, generated by `make cells`                            |
-| lacsa/layout.py      | gdstk layout generator (`python -m lacsa layout`)               |
-| lacsa/guard_ring.py  | Guard ring rule script (`python -m lacsa.guard_ring GDS`)       |
-| lacsa/lut/           | Device tables and their lookup (`python -m lacsa.lut`)          |
+| lacsa/layout.py      | gdstk layout generator                                          |
+| lacsa/guard_ring.py  | Guard ring rule script                                          |
+| lacsa/lut/           | Device tables and their lookup                                  |
 | lacsa/equations/     | Delay, equation 4, offset, leakage and energy estimates, seeds  |
-| lacsa/search.py      | Optuna sizing search (`python -m lacsa.search`)                 |
-| lacsa/checks/        | Offset sigma of own mismatch samples (`make offset-check`)      |
-| lacsa/aging/         | Aging model, workloads and aged bench (`python -m lacsa.aging`) |
-| lacsa/predict.py     | Prediction check (`python -m lacsa.predict`)                    |
+| lacsa/search.py      | Optuna sizing search                                            |
+| lacsa/checks/        | Offset sigma of own mismatch samples, predict-space             |
+| lacsa/aging/         | Aging model, workloads and aged bench                           |
+| lacsa/predict.py     | Prediction check and the conditions of a corner                 |
+| lacsa/project.py     | Project root, default paths and run options                     |
 | lacsa/circuit.py     | Transistors and parasitics read from a netlist                  |
 | benches/             | ngspice benches run by signoff                                  |
 | signoff/             | Sign-off configuration, locked limits and pending list          |
