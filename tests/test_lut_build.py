@@ -160,8 +160,8 @@ def test_command_leaves_out_the_defaults():
     assert lut.MissingTable("no table", lut.FOLDER, "sky130", 27).command() == "lacsa lut"
     assert lut.MissingTable("no table", ROOT / "build/lut", "sky130", -40).command("a.spice") == \
         "lacsa lut --bench a.spice"
-    assert lut.MissingTable("no table", Path("build/other"), "gf180", 25).command() == \
-        "lacsa lut --folder build/other --kit gf180 --temp 25"
+    assert lut.MissingTable("no table", Path("build/other"), "nokit", 25).command() == \
+        "lacsa lut --folder build/other --kit nokit --temp 25"
 
 
 def test_geometry_not_swept_names_the_command(tmp_path):
