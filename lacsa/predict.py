@@ -26,7 +26,8 @@ STIMULUS    = project.default("benches/stimulus.sp")
 
 
 # Own conditions on the command line: option, parameter of the limits file
-OWN_PARAMS = (("dvbl", "dvbl"), ("cload", "cload"), ("cbl", "cbl"), ("dvth", "dvth_nbti_eol"))
+OWN_PARAMS  = (("dvbl", "dvbl"), ("cload", "cload"), ("cbl", "cbl"), ("dvth", "dvth_nbti_eol"))
+OWN_OPTIONS = ("process", "vdd", "temp", *(option for option, _ in OWN_PARAMS))
 SCALE      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 QUANTITY   = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[vf]?$", re.I)
 
@@ -159,10 +160,10 @@ def check_conditions(corner, kit="sky130"):
 
 def common(corners, name, limits):
     """The value of a parameter that every corner of the limits file shares."""
-    values = {repr(corner.params.get(name)) for corner in corners.values()}
-    if len(values) != 1 or None in (corner.params.get(name) for corner in corners.values()):
+    values = [corner.params.get(name) for corner in corners.values()]
+    if None in values or any(value != values[0] for value in values):
         raise CheckError(f"{limits}: the corners differ in {name}, so it must be given")
-    return next(iter(corners.values())).params[name]
+    return values[0]
 
 
 def own_corner(arguments):
@@ -173,8 +174,7 @@ def own_corner(arguments):
     """
     if not own_given(arguments):
         return None
-    given = {option: getattr(arguments, option)
-             for option in ("process", "vdd", "temp", *(option for option, _ in OWN_PARAMS))}
+    given = {option: getattr(arguments, option) for option in OWN_OPTIONS}
     if arguments.corner:
         raise CheckError("--corner runs a corner of the limits file, so it can't be given with own conditions")
     missing = [f"--{option}" for option in ("process", "vdd", "temp") if given[option] is None]
@@ -209,9 +209,22 @@ def standalone(arguments):
     return corners
 
 
+def attached(argv):
+    """argv with a negative value joined to its own condition (--cload=-20f).
+
+    argparse takes a word such as -20f for an option, so it would refuse the
+    value before the condition's own check could name it.
+    """
+    argv = list(sys.argv[1:] if argv is None else argv)
+    options = {f"--{option}" for option in OWN_OPTIONS}
+    for index in range(len(argv) - 2, -1, -1):
+        if argv[index] in options and re.match(r"-\.?\d", argv[index + 1]):
+            argv[index:index + 2] = [f"{argv[index]}={argv[index + 1]}"]
+    return argv
+
+
 def own_given(arguments):
-    return any(getattr(arguments, option) is not None
-               for option in ("process", "vdd", "temp", *(option for option, _ in OWN_PARAMS)))
+    return any(getattr(arguments, option) is not None for option in OWN_OPTIONS)
 
 
 def tables_command(error, netlist):
@@ -418,7 +431,7 @@ def main(argv=None, prog="python -m lacsa.predict"):
     parser = argparse.ArgumentParser(prog=prog,
                                      description="hold the estimated sensing delay and equation 4 to ngspice")
     add_arguments(parser, project.default("build/predict"))
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(attached(argv))
 
     try:
         if arguments.netlist is None and "SIGNOFF_NETLIST" in os.environ and not own_given(arguments):

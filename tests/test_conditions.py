@@ -152,6 +152,22 @@ def test_a_condition_outside_its_range_is_refused_by_name(tmp_path, command, opt
 
 
 @pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("option, value, line", [
+    ("--cload", "-20f", "cload -2e-14 F, where a load of 0 F or more is needed"),
+    ("--dvbl", "-0.1", "dvbl -0.1 V, where more than 0 and less than vdd (1.8 V) is needed"),
+    ("--dvth", "-.03", "dvth_nbti_eol -30 mV, where more than 0 and at most 200 mV is needed"),
+])
+def test_a_negative_value_after_its_option_is_refused_by_name(tmp_path, command, option, value, line):
+    assert refused(command, tmp_path, *TT, option, value).endswith(f"corner tt_1.8v_27c: {line}")
+
+
+def test_a_condition_without_a_value_is_still_an_option_error(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        predict.main(["--netlist", SCHEMATIC, "--process", "tt", "--vdd", "--temp", "27"])
+    assert stopped.value.code == 2 and "argument --vdd: expected one argument" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("vdd, line", [("2.01", "vdd 2.01 V, where more than 0 and at most the tables' 2 V"),
                                        ("0", "vdd 0 V, where more than 0 and at most the tables' 2 V")])
 def test_a_supply_outside_the_tables_is_refused(tmp_path, command, vdd, line):

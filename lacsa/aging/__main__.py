@@ -74,7 +74,7 @@ def main(argv=None, prog="python -m lacsa.aging"):
                         help="years of use at which every shift is taken, at most the lifetime of "
                              f"{LIFETIME / YEAR:g} years, at which a fully stressed PMOS shifts by "
                              "dvth_nbti_eol (default: %(default)s)")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(predict.attached(argv))
 
     try:
         if not 0 < arguments.age <= LIFETIME / YEAR or not math.isfinite(arguments.age):
