@@ -6,7 +6,7 @@ lacsa sizes, lays out and signs off latch_sa, a drain-input latch-type SRAM sens
 
 latch_sa has a schematic, a layout that is clean in DRC and LVS, and ngspice benches that signoff runs on the extracted netlist at the 21 corners of the specification. lacsa holds a delay, offset, energy and leakage estimate built on swept device tables, the BTI aging model with its workloads and aged bench, a prediction check that holds the estimate to ngspice, and a seeded sizing search. The search has not yet found a sizing that holds every row with its 15 % margin, so sizing/latch_sa.json is still the hand sizing.
 
-The last signoff run (the clean-clone CI run of commit 7130008) ended SIGNOFF OPEN. Every row of the specification was met except restoration (0.743 VDD at sf_hv_hot against its limit, out of reach with the present floorplan in three recorded attempts). signoff/pending lists that row and every part that is not built yet (the kickback and energy characterisation, the views, the study, the other two latch forms and the column). The datasheet in doc/datasheet.rst gives the block's ports, timing and every figure with the run that made it. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+The last signoff run (the clean-clone CI run of commit 7130008) ended SIGNOFF OPEN. Every row of the specification was met except restoration (0.743 VDD at sf_hv_hot against its limit, out of reach with the present floorplan in three recorded attempts). signoff/pending lists that row, the two fault entries that can't catch their fault on this sizing, the own checks that miss (the pre-commit offset check, predict-space, the offset of a static source and the wiring corners), and every part that is not built yet (the kickback and energy characterisation, the views, the study, the other two latch forms and the column). The datasheet in doc/datasheet.rst gives the block's ports, timing and every figure with the run that made it. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Commands
 
