@@ -134,7 +134,8 @@ def check_conditions(corner, kit="sky130"):
             raise CheckError(f"corner {corner.name}: {name} is {value:g}, not a finite number")
         return value
 
-    vdd, temp = number("vdd", corner.vdd), number("temp", corner.temp)
+    vdd = number("vdd", corner.vdd)
+    number("temp", corner.temp)
     params = {}
     for _, name in OWN_PARAMS:
         if name not in corner.params:

@@ -120,7 +120,7 @@ def test_own_conditions_give_the_check_of_the_same_corner_of_the_limits_file(tmp
 def test_the_aged_bench_runs_own_conditions_with_the_header_of_the_same_corner(monkeypatch, tmp_path):
     seen = {}
 
-    def capture(corner, netlist_path, header, folder, arguments):
+    def capture(corner, netlist_path, netlist_text, header, folder, arguments):
         seen[corner.name] = header
         raise predict.CheckError("captured")
 

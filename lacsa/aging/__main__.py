@@ -16,8 +16,7 @@ from .model import LIFETIME, YEAR, AgingError
 ERRORS = predict.ERRORS + (topology.RoleError,)
 
 
-def run_corner(corner, netlist_path, header, folder, arguments):
-    netlist_text = predict.read_netlist(netlist_path)
+def run_corner(corner, netlist_path, netlist_text, header, folder, arguments):
     return bench.measure(corner, netlist_path, header, folder,
                          predict.estimate_at(corner, netlist_text, arguments.lut, arguments.kit),
                          arguments.age * YEAR)
@@ -27,7 +26,7 @@ def run_signoff(arguments):
     """One corner of the signoff command bench."""
     corner, header, netlist, folder = predict.signoff_corner(arguments.netlist)
     predict.check_conditions(corner, arguments.kit)
-    aged = run_corner(corner, netlist, header, folder, arguments)
+    aged = run_corner(corner, netlist, predict.read_netlist(netlist), header, folder, arguments)
     print(bench.table(aged))
     for name, value in bench.figures(aged):
         print(f"{name} = {value:.6g}")
@@ -47,7 +46,8 @@ def run_corners(arguments):
     def one(corner):
         header = spice.header(corner.process, corner.vdd, corner.temp, corner.params)
         try:
-            return run_corner(corner, arguments.netlist, header, Path(arguments.folder) / corner.name, arguments)
+            return run_corner(corner, arguments.netlist, netlist_text, header, Path(arguments.folder) / corner.name,
+                              arguments)
         except lut.LutError as error:
             raise predict.tables_command(error, arguments.netlist) from None
 
