@@ -255,6 +255,8 @@ The project's own rows of the same run are listed below.
 
 The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at which the decision flips, the reference of the 100 mV condition, and OUT wins above it. That differential still ramps when the latch decides, so a static source in series with BL reads about 1.17 times its value at tt on the schematic, and a static offset sigma would read lower by that factor.
 
+The offset bench finds the flip in 6.4 transients a sample on average (8 at most) over the 630 samples of a ``signoff sim`` run of every corner, where the bisection before it ran 13. Each transient ends once the outputs have parted past 3/4 and 1/4 VDD, or 1000 ps after SAE 50 %, and the next one is placed by a secant through the latch nodes' differential of the two runs nearest the flip, with bisection as the fallback. The result is the middle of a bracket of two runs that decided apart, no wider than 0.2 mV. The method, and its comparison with the bisection on the same samples (every sample within 0.18 mV), are recorded in the offset bench record.
+
 Other mismatch draws on the same extracted netlist read well above the 9.47 mV of row 2, which is the sigma of signoff's 30 samples. The table below gives the sigma of other seeds from ``signoff sim signoff/latch_sa.toml offset --corner C --samples N --seed S``, run on the extraction of the committed layout at commit 893b0d9. The draws of 100 samples or more read 11.1 mV to 12.0 mV, and row 2 is judged against those in the sizing search and the pre-commit check of section 9, not against signoff's 30 samples.
 
 .. list-table::

@@ -29,7 +29,7 @@ The table below gives each finding, the fix that was taken and the test or run t
    * - R2
      - Mdown at a quarter width decides wrong, and a delay measure that finds no crossing voids the run.
      - high
-     - Delay on the output that the data must switch, 1000 ps printed on no crossing. Sensing voltage per polarity reads negative on a wrong decision. Offset bisection widens to VDD/2 and fails the run if the decision never flips.
+     - Delay on the output that the data must switch, 1000 ps printed on no crossing. Sensing voltage per polarity reads negative on a wrong decision. The offset bench's flip search widens to VDD/2 and fails the run if the decision never flips.
      - tests/test_benches.py (wrong decision reads 1000 ps and a negative ratio, a latch that never flips fails the offset run). Fault entries mdown_quarter_width_delay, mdown_quarter_width_vsense and mdown_quarter_width_offset of the signoff configuration: with Mdown at a quarter width the delay reads the 1000 ps window, the sensing voltage about -1 VDD and the systematic offset 176 mV to 326 mV at every corner.
    * - R3
      - Net enable-pin charge over a cycle is zero, so about 25 fJ at 1.98 V is lost.
@@ -39,7 +39,7 @@ The table below gives each finding, the fix that was taken and the test or run t
    * - R4
      - The mean of 30 mismatch samples is too noisy to hold the systematic offset within 2 mV.
      - medium
-     - The systematic offset is measured with mismatch off, by one bisection at every corner.
+     - The systematic offset is measured with mismatch off, by one flip search of the offset bench at every corner.
      - Own row systematic_offset of the signoff configuration.
    * - R5
      - Mtop drain opened does not slow the latch, so spec:delay cannot catch it.
@@ -97,8 +97,8 @@ The cases below were each run in the shortest simulation that shows them, on the
      - Fix and cover
    * - C1
      - A reset between bisection steps redraws the kit's agauss mismatch, so each step tests another latch and row 2 reads low.
-     - Did not hold for this bench. The bisection changes only the cell current with alter and never resets. The kit's delvto of Mdown was identical at all 13 transients of one sample and differed between two seeds.
-     - tests/test_benches.py (one latch through its bisection).
+     - Did not hold for this bench. The flip search changes only the cell current with alter and never resets. The kit's delvto of Mdown was identical at all 13 transients of one sample of the bisection that the search replaced, and is now read at every transient of the search and differs between two seeds.
+     - tests/test_benches.py (one latch through its flip search).
    * - C2
      - Row 6 depends on an SAE duty that the plan never sets, so the aged increase can differ by nine times.
      - Held. With balanced data on the schematic at ss_lv_cold, the increase was 1.3 % at an SAE duty of 37 % and 2.6 % at 90 %, and 5.4 % with every device fully stressed (``python -m lacsa.aging --netlist cells/latch_sa.spice --corner ss_lv_cold``).

@@ -218,18 +218,21 @@ def test_leak_takes_the_worse_held_state(tmp_path, output, state):
 def probe_delvto(deck):
     probe = ("let delvto_probe = @m.xdut.xmdown.msky130_fd_pr__nfet_01v8[delvto]\n"
              "echo delvto_step = $&delvto_probe")
-    return deck.replace("tran 2p $stop", "tran 2p $stop\n" + probe)
+    # the run of the search, and its second start after a stop left pending
+    assert deck.count("tran 2p $run_stop") == 2
+    return deck.replace("tran 2p $run_stop", "tran 2p $run_stop\n" + probe)
 
 
-def test_offset_keeps_one_latch_through_its_bisection(tmp_path):
+def test_offset_keeps_one_latch_through_its_flip_search(tmp_path):
     draws = {}
     for seed in (101, 102):
         text = simulate(tmp_path, "offset.sp", committed_latch(tmp_path), seed=seed, edit=probe_delvto, name=f"seed{seed}")
         steps = re.findall(r"delvto_step = (\S+)", text)
-        assert len(steps) >= 13
+        figures = spice.values(text)
+        assert len(steps) >= figures["transients"] >= 4
         assert len(set(steps)) == 1
         draws[seed] = steps[0]
-        assert abs(spice.values(text)["offset_mv"]) < 100
+        assert abs(figures["offset_mv"]) < 100
     assert draws[101] != draws[102]
 
 
@@ -240,7 +243,7 @@ def test_offset_without_mismatch_is_near_zero(tmp_path):
 
 def test_offset_latch_that_never_flips_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="never flips"):
-        simulate(tmp_path, "offset.sp", with_case(tmp_path, "latch_sa_stuck.spice"))
+        simulate(tmp_path, "offset.sp", with_case(tmp_path, "latch_sa_stuck.spice"), edit=wrapped_nodes)
 
 
 @pytest.fixture(scope="module")
@@ -252,10 +255,26 @@ def injected(tmp_path_factory):
         if volts not in runs:
             folder = tmp_path_factory.mktemp("injected")
             cells = with_case(folder, "latch_sa_offset.spice")
-            runs[volts] = spice.values(simulate(folder, "offset.sp", cells, params={"injected_offset": volts}))
+            runs[volts] = spice.values(simulate(folder, "offset.sp", cells, params={"injected_offset": volts},
+                                                edit=wrapped_nodes))
         return runs[volts]
 
     return figures
+
+
+def wrapped_nodes(deck):
+    """The offset deck reading S and SB inside the case's wrapper."""
+    for name in ("node_s ", "node_sb"):
+        line = f"set {name}    = xdut.{name.strip()[5:]}\n"
+        assert deck.count(line) == 1
+        deck = deck.replace(line, line.replace("xdut.", "xdut.xlatch."))
+    return deck
+
+
+def test_offset_fails_on_a_latch_without_the_nodes_it_reads(tmp_path):
+    cells = with_case(tmp_path, "latch_sa_offset.spice")
+    with pytest.raises(spice.SimulationError, match="no node xdut.s or xdut.sb"):
+        simulate(tmp_path, "offset.sp", cells)
 
 
 @pytest.mark.parametrize("millivolts", [5, -5])
