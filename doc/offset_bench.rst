@@ -185,3 +185,29 @@ One ngspice run of the bench loads the kit's models and the netlist once, and th
      - 31.4 CPU s, 1.05 CPU s a sample
 
 On the deck of sample 1 at tt, ngspice alone took 0.25 CPU s to load and run an operating point, 0.78 s with ten transients to 1.0 ns, and 1.20 s with ten of 2.25 ns (the least of three runs each). Loading thus costs 0.25 s a sample, and the quiet precharge 0.053 s a transient, or about 0.33 s of a sample's 6.2 transients: together more than half of what the search costs. The bench keeps the precharge as it is, so that the offset stays referred to the differential at SAE 50 %.
+
+5 CI cost
+=========
+
+The table gives user plus system time on this machine, from ``/usr/bin/time`` around each command, with an empty HOME. The signoff rows ran ``signoff run signoff/latch_sa.toml`` with and without ``--only spec`` in the built tree of the clean-clone CI run of commit ce0bd73, once with the bisection bench and configuration of commit c3f2771 put back, and once as committed. The faults row is the whole run less the spec group, so it holds drc, lvs and pex as well (under 10 s of wall time together). The CI rows are whole ``bash .ci/run`` runs on clean clones: commit c3f2771 on all 8 cores (it ended SIGNOFF FAIL, because the column's locked limits were not yet copied), commit ce0bd73 on cores 2 to 7, and at the same time commit ce0bd73 held to cores 0 and 1 with ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before (CPU min)
+     - After (CPU min)
+   * - signoff's spec group
+     - 31.2
+     - 20.6
+   * - signoff's faults, with drc, lvs and pex
+     - 10.8
+     - 11.3
+   * - whole signoff run
+     - 42.0
+     - 31.9
+   * - whole CI
+     - 50.2 (599 s on 8 cores)
+     - 34.9 (521 s on 6 cores), 31.8 (1039 s on 2 cores)
+
+signoff on this machine already writes ``set num_threads=1`` first in the init file of every run it makes, so the thread count of the configuration changes no figure here; it holds the count where a signoff that does not write it would run two threads. The saving is the offset bench's: 630 samples and 21 runs of the symmetry deck at about 1 CPU s each less.
