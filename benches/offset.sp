@@ -359,7 +359,7 @@ while $runs < $most_runs
         let m2 = ns[second * $read_count + read]
         if abs(m1) lt $linear and abs(m2) lt $linear and m1 ne m2
           let secant = xs[first] - m1 * (xs[second] - xs[first]) / (m2 - m1)
-          if secant gt lowest - $resolution / 2 and secant lt highest + $resolution / 2
+          if secant gt ($x_lo) and secant lt ($x_hi)
             let next   = secant
             let placed = 1
           end
@@ -376,7 +376,7 @@ while $runs < $most_runs
       set step = secant
     else
       let falsi = ($x_lo) - ($p_lo) * (($x_hi) - ($x_lo)) / (($p_hi) - ($p_lo))
-      if falsi gt lowest - $resolution / 2 and falsi lt highest + $resolution / 2
+      if falsi gt ($x_lo) and falsi lt ($x_hi)
         let next = falsi
         set step = falsi
       end

@@ -262,12 +262,13 @@ def injected(tmp_path_factory):
     return figures
 
 
+NODE_NAMES = re.compile(r"^(set node_sb? += )xdut\.", re.M)
+
+
 def wrapped_nodes(deck):
     """The offset deck reading S and SB inside the case's wrapper."""
-    for name in ("node_s ", "node_sb"):
-        line = f"set {name}    = xdut.{name.strip()[5:]}\n"
-        assert deck.count(line) == 1
-        deck = deck.replace(line, line.replace("xdut.", "xdut.xlatch."))
+    deck, count = NODE_NAMES.subn(r"\1xdut.xlatch.", deck)
+    assert count == 2
     return deck
 
 
