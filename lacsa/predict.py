@@ -238,8 +238,9 @@ def tables_command(error, netlist):
 def run_each(corners, one, jobs, errors):
     """one(corner) at every corner in a pool, with a progress line as each ends.
 
-    Returns the results in corner order and {corner: reason} of each corner
-    that could not run, so that one corner never hides the others.
+    Returns the results, and {corner: reason} of each corner that could not
+    run, both in corner order whichever ends first, so that one corner never
+    hides the others and the lines come out the same way every run.
     """
     def timed(corner):
         start = time.monotonic()
@@ -261,7 +262,8 @@ def run_each(corners, one, jobs, errors):
                 failed[corner.name] = str(error)
                 state = " could not run,"
             print(f"[{count}/{len(corners)}] {corner.name}{state} {seconds:.1f} s", file=sys.stderr, flush=True)
-    return [results[corner.name] for corner in corners if corner.name in results], failed
+    return ([results[corner.name] for corner in corners if corner.name in results],
+            {corner.name: failed[corner.name] for corner in corners if corner.name in failed})
 
 
 # ----------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import io
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -281,6 +282,25 @@ def test_each_finished_corner_prints_a_progress_line(monkeypatch, tmp_path, comm
         "[1/3] first T s", "[2/3] second could not run, T s", "[3/3] third T s"]
     assert err.splitlines()[-1] == f"{COMMANDS[command][1]}: second could not run: stopped here"
     assert "first" in out and "third" in out
+
+
+def test_failed_corners_come_back_in_corner_order_whichever_ends_first():
+    corners = [predict.Corner(name, "tt", 1.8, 27.0, {}) for name in ("first", "second", "third")]
+    second_ended = threading.Event()
+
+    def one(corner):
+        if corner.name == "first":
+            assert second_ended.wait(timeout=60), "the second corner never ended"
+            raise predict.CheckError("first failed")
+        if corner.name == "second":
+            second_ended.set()
+            raise predict.CheckError("second failed")
+        return corner.name
+
+    results, failed = predict.run_each(corners, one, 3, predict.CheckError)
+    assert results == ["third"]
+    assert list(failed) == ["first", "second"]
+    assert failed["first"] == "first failed" and failed["second"] == "second failed"
 
 
 # ----------------------------------------------------------------------------
