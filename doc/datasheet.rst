@@ -1381,7 +1381,7 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
 9 Offset of other mismatch draws
 ================================
 
-Row 2 is the sigma of 30 samples drawn with signoff's own seeds (1 to 30 at every corner). Two own runs draw other seeds through ``signoff sim`` on the extracted netlist of the committed layout. ``make offset-check`` takes 30 samples a corner from seed 1010001 on. A new sizing must read at most 11.7 mV there before it is committed, which is 15 mV over 1.28, the one-sided 95 % bound on a sigma of 30 samples. ``make offset-500`` takes 500 samples a corner from seed 1020001 on and holds them to the 15 mV of row 2. Neither runs in CI.
+Row 2 is the sigma of 30 samples drawn with signoff's own seeds (1 to 30 at every corner). Two own runs draw other seeds through ``signoff sim`` on the extracted netlist of the committed layout. ``make offset-check`` takes 30 samples a corner from seed 1010001 on. A new sizing must read at most 11.7 mV there before it is committed, which is 15 mV over 1.28, the one-sided 95 % bound on a sigma of 30 samples. ``make offset-500`` takes 500 samples a corner from seed 1020001 on and holds them to the 15 mV of row 2. Neither runs in CI. Both refuse a corner whose sigma reads 0, because mismatch always spreads the samples and a sigma of 0 means that none was applied.
 
 The hand sizing was committed before the pre-commit bound was set. ``make offset-check`` read the figures below for it, and missed 11.7 mV at 10 of the 21 corners, with 12.61 mV at ss_lv_cold at worst.
 

@@ -153,6 +153,20 @@ def test_ramp_is_stressed_past_its_crossing():
     assert activity.stressed_fraction(time, [1.8, 0.6], VDD / 2, 0, 1e-9) == pytest.approx(0.75)
 
 
+@pytest.mark.parametrize("drive, expected", [
+    ([0.9, 1.8], 1.0),              # rises from a sample at the threshold: stressed all the segment
+    ([1.8, 0.9, 0.0], 0.5),         # falls onto it and on below: stressed the first segment only
+    ([0.0, 0.9, 1.8, 0.9, 0.0], 0.5),
+    ([0.0, 0.9, 0.0], 0.0),         # touches it from below
+    ([1.8, 0.9, 1.8], 1.0),         # touches it from above
+], ids=["rises_from", "falls_onto", "up_and_down", "touch_below", "touch_above"])
+def test_a_sample_exactly_at_the_threshold(drive, expected):
+    # Samples 1 ns apart; a sample at the threshold stresses for no time of
+    # its own, so each segment counts by the side that its other end lies on.
+    time = numpy.arange(len(drive)) * 1e-9
+    assert activity.stressed_fraction(time, drive, VDD / 2, 0, time[-1]) == pytest.approx(expected, abs=1e-12)
+
+
 def test_nmos_drive_takes_the_lower_terminal():
     gate, low, high = [1.8, 1.2], [0.1, 0.3], [0.5, 0.9]
     for drain, source in ((low[0], high[0]), (high[0], low[0])):

@@ -58,6 +58,28 @@ def test_fitted_current_has_the_linear_region_and_the_body_effect():
     assert fitted.current(1.8, 1.8, 0.4) < saturated
 
 
+def test_knee_below_full_overdrive_against_a_hand_value():
+    # At VGS = 1.15 V the overdrive, 0.65 V, is half of VDD - vt = 1.3 V, so the
+    # saturation voltage is 0.6 V x 0.5^0.75 = 0.35676 V, and the saturated
+    # current 1e-4 x 0.65^1.5 = 52.405 uA.
+    fitted = alpha.Fit(alpha=1.5, k=1e-4, vt=0.5, vd0=0.6, vdd=1.8, body=((0.0, 0.5),))
+    saturated = 52.405e-6
+    assert fitted.current(1.15, 1.8) == pytest.approx(saturated, rel=1e-4)
+    assert fitted.current(1.15, 0.3568) == pytest.approx(saturated, rel=1e-4)
+    assert fitted.current(1.15, 0.3567) < saturated
+    assert fitted.current(1.15, 0.35676 / 2) == pytest.approx(0.75 * saturated, rel=1e-4)
+
+
+def test_fitted_current_below_full_overdrive_follows_the_table():
+    # The synthetic table follows the law, so in the linear region at half the
+    # overdrive the fit and the table agree to the fit's 3 % on vd0.
+    table = synthetic_table()
+    fitted = alpha.fit(table, 1.0, 0.15, 1.8)
+    vgs = 0.45 + (1.8 - 0.45) / 2
+    for vds in (0.1, 0.2):
+        assert fitted.current(vgs, vds) == pytest.approx(table.lookup("id", 1.0, 0.15, vgs, vds), rel=0.04)
+
+
 def test_fit_refuses_a_device_that_never_turns_on():
     table = synthetic_table(vt=1.75)
     with pytest.raises(lut.LutError, match="too few points"):

@@ -158,6 +158,23 @@ def test_enable_and_load_terms_by_hand_from_the_table_grid(schematic, hot_tables
     assert parts["load"] == pytest.approx(5e-15 * 1.98 ** 2, rel=1e-12, abs=0)
 
 
+def test_enable_coupling_by_hand(schematic, hot_tables, monkeypatch):
+    # A capacitance of 1 fF from TOP to SAEB alone: as SAEB falls by VDD in
+    # sense, TOP, held at VDD, draws C x VDD from VDD, which costs
+    # C x VDD x VDD = 1 fF x 1.98 V x 1.98 V = 3.9204 fJ. TOP is not fed in
+    # restore, so that is all of its part.
+    coupling = 1e-15
+
+    def only_top_to_saeb(latch, conditions, tables, side):
+        to_saeb = numpy.array([coupling if side.get(node) == "top" else 0.0 for node in equations.NODES])
+        return numpy.zeros((len(equations.NODES), len(equations.NODES))), to_saeb
+
+    monkeypatch.setattr(equations, "capacitance", only_top_to_saeb)
+    for polarity in energies.energy(schematic, HOT, hot_tables).polarities.values():
+        assert polarity.parts["top"] == pytest.approx(3.9204e-15, rel=1e-9, abs=0)
+        assert polarity.parts["droop"] == polarity.parts["latch"] == 0.0
+
+
 def test_worse_polarity_is_picked_in_either_order():
     lower = energies.Sense("a", 90e-15, {})
     higher = energies.Sense("b", 100e-15, {})

@@ -83,6 +83,16 @@ def test_garbled_or_unparsed_line_fails(case, message):
         read(case)
 
 
+def test_sigma_of_exactly_zero_fails_and_just_above_is_read():
+    # Two samples with the same offset give a sigma of 0: no mismatch was
+    # applied, so the run can't stand for row 2.
+    with pytest.raises(monte_carlo.CheckError, match=re.escape("sigma '0.0' is not a finite number above 0")):
+        read("zero")
+    found = read("above_zero")
+    assert found.sigma == pytest.approx(0.0002 / math.sqrt(2), rel=1e-6)
+    assert found.met
+
+
 def test_unknown_corner_fails_before_any_run(capsys):
     assert monte_carlo.main(["--corner", "nocorner"]) == 1
     assert "corner nocorner is not in the limits file" in capsys.readouterr().err

@@ -64,6 +64,24 @@ def test_pairs_that_are_off_at_sae_50_percent_weigh_little(lut_folder):
     assert weights["Mup"] < 0.1 and weights["Mpass"] < 0.1
 
 
+def test_gm_holds_the_body_bias_inside_the_tables(lut_folder):
+    # The tables stop at a VSB of 1.6 V. Past it the lookup takes the edge;
+    # inside it, the bias as given.
+    tables = equations.Tables(TT, lut_folder)
+    device = equations.Latch.read(SCHEMATIC.read_text()).fingers["Mdown"][0]
+    table = tables(device.kind)
+    edge = float(table.axes["vsb"][-1])
+    assert edge == pytest.approx(1.6)
+
+    def by_table(vsb):
+        return 2 * table.lookup("gm", device.w, device.l, 0.9, 0.9, vsb)
+
+    assert offset.gm(tables, device, 2, (0.9, 0.9, 2.0)) == pytest.approx(by_table(edge), rel=1e-12)
+    assert offset.gm(tables, device, 2, (0.9, 0.9, 0.3)) == pytest.approx(by_table(0.3), rel=1e-12)
+    assert offset.gm(tables, device, 2, (0.9, 0.9, -0.1)) == pytest.approx(by_table(0.0), rel=1e-12)
+    assert by_table(0.3) > 1.2 * by_table(edge)
+
+
 def test_lag_lies_between_one_and_one_and_a_half(lut_folder):
     found = estimate(lut_folder)
     assert 1.0 < found.lag < 1.5

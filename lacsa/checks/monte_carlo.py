@@ -137,8 +137,11 @@ def read_sigma(path, corner):
             value = float(line[2])
         except ValueError:
             raise CheckError(f"{path}:{number}: sigma {line[2]!r} is not a number") from None
-        if not math.isfinite(value) or value < 0:
-            raise CheckError(f"{path}:{number}: sigma {line[2]!r} is not a finite number of 0 or more")
+        # Mismatch always spreads the samples, so a sigma of 0 means that
+        # none was applied.
+        if not math.isfinite(value) or value <= 0:
+            raise CheckError(f"{path}:{number}: sigma {line[2]!r} is not a finite number above 0, "
+                             "so no mismatch was applied")
         if line[3] != "mV" or line[4] != "layout":
             raise CheckError(f"{path}:{number}: in {line[3]!r} on the {line[4]!r} netlist, "
                              "not in mV on the extracted layout")
