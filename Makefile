@@ -9,7 +9,7 @@ SIGNOFF     ?= signoff
 CELL        := latch_sa
 
 .PHONY: all netlist cells layout lut lut-sizing extract predict aged aged-schematic signoff test clean
-.PHONY: offset-check offset-500 predict-space search search-unseeded
+.PHONY: offset-check offset-calibration offset-500 predict-space search search-benchmark
 
 all: signoff
 
@@ -84,32 +84,40 @@ aged-schematic: lut-sizing
 # Sizing search, outside CI
 # ----------------------------------------------------------------------------
 
-# The search resizes the last extraction of the committed sizing and reads
-# the tables of make lut, which it does not sweep again. search-unseeded is
-# the same study without the equation seeds, for the datasheet's comparison.
-SEARCH_TRIALS ?= 150
-SEARCH_SEED   ?= 1
-SEARCH_FLAGS  ?=
+# The search's estimate stage resizes the last extraction of the committed
+# sizing, and every centre of its ngspice stage is drawn and extracted. It
+# reads the tables of make lut, which it does not sweep again.
+SEARCH_TRIALS          ?= 60
+SEARCH_ESTIMATE_TRIALS ?= 3000
+SEARCH_SEED            ?= 1
+SEARCH_FLAGS           ?=
 
 search: extract
-	$(PYTHON) -m lacsa.search --trials $(SEARCH_TRIALS) --seed $(SEARCH_SEED) $(SEARCH_FLAGS)
+	$(PYTHON) -m lacsa.search --trials $(SEARCH_TRIALS) --estimate-trials $(SEARCH_ESTIMATE_TRIALS) \
+		--seed $(SEARCH_SEED) $(SEARCH_FLAGS)
 
-search-unseeded: extract
-	$(PYTHON) -m lacsa.search --trials $(SEARCH_TRIALS) --seed $(SEARCH_SEED) $(SEARCH_FLAGS) --no-seeds \
-		--output build/search-unseeded/$(CELL).json --folder build/search-unseeded
+# The two-stage search, plain TPE and random sampling on one ngspice trial
+# budget, each at three seeds
+search-benchmark: extract
+	$(PYTHON) -m lacsa.search.benchmark --trials $(SEARCH_TRIALS) --estimate-trials $(SEARCH_ESTIMATE_TRIALS) \
+		--seeds 1 2 3
 
 # ----------------------------------------------------------------------------
 # Offset samples of own seeds and the estimate across the search, outside CI
 # ----------------------------------------------------------------------------
 
-# offset-check runs before a new sizing is committed, and holds 30 samples a
-# corner to 11.7 mV. offset-500 holds 500 a corner to row 2's 15 mV and takes
-# about an hour on 8 cores.
+# offset-500 must hold every corner before a new sizing is committed.
+# offset-check runs on every committed sizing, and its misses are listed.
+# offset-calibration then stores the ratio of the 500-sample sigma to the
+# estimate at ss_lv_cold, which the search reads.
 offset-check: layout
 	$(PYTHON) -m lacsa.checks.monte_carlo --samples 30 --seed 101 --limit 11.7 --out build/offset-check
 
 offset-500: layout
-	$(PYTHON) -m lacsa.checks.monte_carlo --samples 500 --seed 102 --limit 15 --out build/offset-500
+	$(PYTHON) -m lacsa.checks.monte_carlo --samples 500 --seed 102 --limit 14.2 --out build/offset-500
+
+offset-calibration: extract
+	$(PYTHON) -m lacsa.search.calibration --runs build/offset-500 --output sizing/$(CELL).calibration.json
 
 # predict-space holds the delay estimate to ngspice on the 12 sizings that
 # python -m lacsa.checks.predict_space --generate draws across the search's

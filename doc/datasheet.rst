@@ -1577,7 +1577,7 @@ The hand sizing was committed before the pre-commit bound was set. ``make offset
 10.1 Method
 -----------
 
-``python -m lacsa.search`` sizes the seven device groups below on the kit's 5 nm grid, from 0.42 um to 5 um in width and from 0.15 um to 1 um in length. It draws the trials with an Optuna TPE sampler of fixed seed, for a counted number of trials, and minimizes the area of the floorplan that the layout generator plans for the sizes without drawing. Mtop and Mbottom are drawn as two fingers, so their widths move on 10 nm.
+``python -m lacsa.search`` (``make search``) sizes the seven device groups below in two stages. Each group's width lies on a logarithmic scale from 0.42 um to 5 um, snapped to the kit's 5 nm grid, and its length is one of 0.15, 0.18, 0.2, 0.25, 0.35 and 0.5 um. Mtop and Mbottom are drawn as two fingers, so their widths start at 0.84 um and move on 10 nm, and the layout generator refuses a finger under 0.42 um.
 
 .. list-table::
    :header-rows: 1
@@ -1599,92 +1599,66 @@ The hand sizing was committed before the pre-commit bound was set. ``make offset
    * - outn
      - MoutN, MoutbN
 
-Each trial resizes the transistors of the last extraction (``make extract``) to its own sizes, so that the extracted wiring stands as the allowance for the trial's layout. Junction areas scale with the width, a resistor that ends on a drain or source scales inversely with its device's width, and every capacitor scales with the planned height of the block. For Mup and MupBar at 3.0 um and Mtop at 4.0 um, with the other devices as committed, the trial netlist and the netlist that Magic extracted from that sizing's own layout gave the figures below (sense bench, a probe outside CI).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Delay, trial netlist (ps)
-     - Delay, own layout (ps)
-     - Energy, trial netlist (fJ)
-     - Energy, own layout (fJ)
-     - Winning node, trial netlist (VDD)
-     - Winning node, own layout (VDD)
-   * - ss_lv_hot
-     - 326.9
-     - 323.4
-     - 120.1
-     - 118.1
-     - 0.923
-     - 0.933
-   * - sf_hv_hot
-     - 202.3
-     - 200.4
-     - 185.9
-     - 182.9
-     - 0.912
-     - 0.926
-   * - fs_hv_hot
-     - 207.1
-     - 204.9
-     - 188.7
-     - 185.6
-     - 0.918
-     - 0.931
-
-A trial holds a row with a margin m when its worst figure over the row's corners lies inside the limit by m times the limit's distance from the figure's best value, which is 0 for a maximum and VDD for a ratio of VDD. A trial is feasible when it holds every row below with 15 % margin. The corners are those that bounded each row in the signoff run of commit fdeeb51, where sf_hv_hot held the winning node lowest. The offset estimate and the sense and leak benches run for every trial. The aged benches run only for a trial that holds every other row, because they cost the most.
+Every row is held with a margin of its own, scaled to its limit, so that no row outweighs another. The scaled margin is (limit - value) / limit for a maximum and (value - limit) / limit for a minimum. Row 6c has a limit of 0 and is scaled by row 6's 25 %. A trial's slack on a row is its scaled margin less the row's margin, and its least slack is the least over the held rows. The corners are those that bounded each row in the extracted signoff runs of the hand sizing. The held rows are listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Limit
-     - Held at
-     - Corners
      - Figure
-   * - 2, offset sigma
-     - <= 15 mV
-     - <= 12.75 mV
+     - Corners
+     - Margin
+     - Held at
+   * - 1
+     - Sensing delay, sense bench
+     - ss_lv_cold, ss_lv_hot
+     - 10 %
+     - <= 270 ps
+   * - 2
+     - Offset estimate of section 10.2 times its calibration
      - ss_lv_cold
-     - Estimate of section 10.2
-   * - 1, sensing delay
-     - <= 300 ps
-     - <= 255 ps
-     - ss_lv_hot, ss_lv_cold
-     - Sense bench
-   * - 3, sensing voltage
-     - >= 0.7 VDD
-     - >= 0.745 VDD
-     - ss_lv_hot, ss_lv_cold, sf_hv_hot, ff_hv_hot, fs_hv_hot
-     - Sense bench
-   * - Own, winning node
-     - >= 0.9 VDD
-     - >= 0.915 VDD
-     - ss_lv_hot, ss_lv_cold, sf_hv_hot, ff_hv_hot, fs_hv_hot
-     - Sense bench
-   * - 4, energy per sense
-     - <= 150 fJ
-     - <= 127.5 fJ
+     - 10 %
+     - <= 13.5 mV
+   * - 3
+     - Sensing voltage, sense bench
+     - ss_lv_cold, sf_hv_hot
+     - 10 %
+     - >= 0.77 VDD
+   * - 3a
+     - Sensing voltage after aging, aged bench
+     - ss_lv_cold
+     - 10 %
+     - >= 0.77 VDD
+   * - 4
+     - Energy per sense, sense bench
      - ff_hv_hot, fs_hv_hot
-     - Sense bench
-   * - 5, idle leakage
-     - <= 50 nA
-     - <= 42.5 nA
+     - 5 %
+     - <= 142.5 fJ
+   * - 5
+     - Idle leakage, leak bench
      - ff_hv_hot
-     - Leak bench
-   * - 6, aged delay increase
-     - <= 25 %
-     - <= 21.25 %
-     - ss_lv_hot, ss_lv_cold
-     - Aged bench
-   * - 6c, least aged increase
+     - 50 %
+     - <= 25 nA
+   * - 6
+     - Aged delay increase, aged bench
+     - ss_lv_cold
+     - 20 %
+     - <= 20 %
+   * - 6c
+     - Least aged increase, aged bench
+     - ss_lv_cold
+     - 0, scaled by 25 %
      - >= 0 %
-     - >= 0 %
-     - ss_lv_hot, ss_lv_cold
-     - Aged bench
 
-The first trials are the equation seeds, one for each length of the pull-down pair from 0.18 um to 0.5 um at which a width within the range meets the offset budget of 12.75 mV. Each seed's pull-down pair is widened until its own offset estimate meets that budget. The pass pair keeps its time constant under a quarter of the 200 ps bitline ramp, the pull-up pair lifts the winning node by 0.4 VDD in 100 ps, Mtop is twice as wide as one pull-up device, and Mbottom carries one pull-down device's current. The output PMOS lifts its output to VDD/2 in 35 % of the 255 ps delay budget. Every PMOS that is off across VDD in a static state gets a length of 0.2 um, and the pass pair 0.18 um. A sizing is written to sizing/latch_sa.json, with the command, the sampler seed and the trial count, only when a trial is feasible. With ``--maximize ROW`` the search releases one row from the feasibility and maximizes its margin in place of minimizing the area.
+The offset bound of 13.5 mV is the sigma at which 500 samples read at most 14.2 mV with 95 % probability, so that a held sizing passes ``make offset-500`` at a corner with that probability. The calibration is the ratio of the 500-sample sigma to the estimate at ss_lv_cold for the committed sizing. ``make offset-calibration`` writes it to sizing/latch_sa.calibration.json from the runs of ``make offset-500`` and the extraction of ``make extract``. The winning node's level (restoration) is measured and written for every trial, and not held, because three recorded attempts found no sizing that holds it with the other rows.
+
+The estimate stage runs Optuna's TPE sampler on the estimates of section 10.2 alone, on the last extraction of the committed sizing resized to each trial (section 10.3), and maximizes the least slack over the rows that the estimate covers (1, 2, 4, 5, and 6 by equation 4 with every device at its full-stress shift). A trial costs about 2 CPU seconds, and the trials run on every core in batches. The four sizings of largest least slack go on to the ngspice stage.
+
+The ngspice stage first runs the known points, each on the extraction of its own layout: the committed sizing and the hand sizing (sizing/latch_sa.hand.json), or the files given to ``--enqueue``, then the equation seeds and the estimate stage's four. The best of them is the centre of a trust region, in which every width may move at most a factor of 1.5 from the centre's. TPE draws trials in the region, each run on the centre's extraction resized to its sizes. The study minimizes the least slack's shortfall while no trial is feasible, and the floorplan area among trials that keep every margin once one is. A trial that ranks above the centre is drawn, extracted by ``signoff extract`` and run again on its own extraction, and only that run can make it the new centre. The aged bench runs only for a trial that holds every other row. The chosen sizing is the feasible trial of least area that was run on its own extraction. Every trial is written to trials.csv in the run folder with its sizes, figures and scaled margins, and the estimate stage's trials to estimate.csv. Trials, seeds and the region are counts, and the sampler seeds are fixed.
+
+The equation seeds are a family. The load and wiring energy of the committed sizing's extraction at ff_hv_hot and fs_hv_hot is subtracted from row 4's 150 fJ, and each seed spends 70 %, 75 %, 80 %, 85 % or 90 % of what is left. For each length of the pull-down pair, the pair is widened until the calibrated offset estimate meets 13.5 mV, every other group is scaled by one factor to the largest that keeps the estimated energy within the seed's share, and the length of least estimated delay at ss_lv_cold is kept. A seed that the estimate does not hold is still run, as a record of the equations.
+
+Before a sizing is committed, ``make offset-500`` must read at most 14.2 mV at every corner, with the seeds of section 9, which were fixed before the search and are recorded with the sizing. A sizing that fails it is given back to the search with ``--refuse`` and is then held infeasible. The record of the search runs and of the benchmark against plain TPE and random sampling is kept in the sizing search record.
 
 10.2 Estimates
 --------------
@@ -1707,50 +1681,12 @@ The estimates below are read from the device tables. A geometry between the swep
      - The switched capacitances of the latch nodes, BOT, TOP, the outputs and loads, the enable gates and the wiring, in a sense step and a restore step. Short-circuit and crowbar current are left out.
      - 100.8 fJ against the sense bench's 106.0 fJ at ff, 1.98 V and 125 C on the schematic (tests/test_leakage_energy.py)
 
-At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw. Its target of 12.75 mV (row 2 with 15 % margin) is judged against the draws of 100 samples or more in section 6 (11.1 mV to 12.0 mV for the hand sizing) and the 500 samples of section 9, not against the 9.47 mV of signoff's 30 samples. The estimate's 12.18 mV for the hand sizing lies 2.6 % above the 11.87 mV and 11.89 mV of the two 500-sample draws at ss_lv_cold, so it ranks a sizing by the offset that many draws show.
+At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw, and scales it by the calibration of section 10.1. For the hand sizing the estimate read 11.56 mV at ss_lv_cold on the extracted netlist and 500 samples of ``make offset-500`` read 11.89 mV, a ratio of 1.028.
 
-10.3 Seeded and unseeded runs
------------------------------
+10.3 Trial netlists
+-------------------
 
-The search was run with sampler seed 1 and 150 trials, once with the equation seeds and once without them (``--no-seeds``), on the last extraction of the hand sizing. The tables were those of ``python -m lacsa.lut --full --folder build/lut-full``, the set that ``make lut`` writes. The shortfall of a trial is the margin that it misses, summed over the rows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Seeded
-     - No seeds
-   * - Command
-     - ``python -m lacsa.search --trials 150 --seed 1 --lut build/lut-full``
-     - the same with ``--no-seeds``
-   * - First feasible trial
-     - none in 150
-     - none in 150
-   * - Best area of a feasible trial
-     - none
-     - none
-   * - Least shortfall after 7 trials
-     - 1.283
-     - 5.188
-   * - Least shortfall after 50 trials
-     - 1.276
-     - 2.202
-   * - Least shortfall after 150 trials
-     - 0.779 (trial 143, 49.7 um^2)
-     - 1.675 (trial 130, 93.8 um^2)
-   * - Median area of the trials
-     - 51.0 um^2
-     - 93.4 um^2
-   * - Time on this machine, two runs at once
-     - 33 min, 75 CPU min
-     - 33 min, 73 CPU min
-
-The seeds start the study 4 times closer to feasibility and keep it in sizings of about half the area.
-
-10.4 Outcome
-------------
-
-No trial of either run holds every row with 15 % margin. Nor does any trial of a run that releases the winning node (``--maximize restoration``) hold the other rows. The equation seeds lie on a front of delay against energy from 215 ps at 197 fJ to 331 ps at 157 fJ, where the hand sizing reads 271 ps at 146 fJ. Narrower pass and pull-up pairs reached 257 ps at 140 fJ in a probe with the search's trial evaluation, but left the winning node at 0.69 VDD. The wiring of the present floorplan is the largest part that sizing can't move. With the extracted capacitances of S and SB removed, the hand sizing read 126.4 fJ and 145.7 ps at fs_hv_hot against 145.9 fJ and 172.4 ps, and with those of SAE and SAEB removed it read 131.8 fJ (probes outside CI). The winning node reaches 0.9 VDD only where rows 2 and 4 have no margin left, which the records of the restoration row (Restoration, attempts 1 to 3) give. The hand sizing therefore stays committed.
+A trial's netlist is the extraction of its centre (or of the committed sizing in the estimate stage) with every transistor resized to the trial's sizes, so that the extracted wiring stands as the allowance for the trial's layout. Junction areas scale with the width, a resistor that ends on a drain or source scales inversely with its device's width, and every capacitor scales with the planned height of the block. For Mup and MupBar at 3.0 um and Mtop at 4.0 um, with the other devices of the hand sizing, the resized netlist and the netlist that Magic extracted from that sizing's own layout read within 1.1 % in delay, 1.7 % in energy and 1.5 % in the winning node's level at ss_lv_hot, sf_hv_hot and fs_hv_hot (sense bench, a probe outside CI). Within the trust region's factor of 1.5 the wiring is therefore that of a floorplan near the trial's own.
 
 11 Not characterised
 ====================

@@ -243,3 +243,75 @@ The landed aging and prediction code was read and probed a second time, and the 
      - medium
      - The datasheet gives the other draws in section 6, and the search's offset estimate is judged against the 500-sample figures.
      - ``make offset-500`` and ``make offset-check``, and the runs of datasheet section 6.
+
+7 Findings of the review of the sizing search
+=============================================
+
+The first search (a seeded TPE over 14 linear widths and lengths, holding nine rows with one 15 % margin) found no feasible trial in 150 trials, seeded or not, and with restoration held or released. Its code and trial records were read again against the hand sizing, which holds every row at zero margin. The findings below put most of that result on the search. The two-stage search of datasheet section 10 is the fix, and the table gives the test or run that covers each finding. The tests named are in tests/test_search.py and tests/test_search_study.py unless another file is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - Restoration, out of reach in three recorded attempts, was held in every run, and its unscaled constraint weighed about ten times the others in the sum by which TPE ranked infeasible trials.
+     - high
+     - Restoration is measured and written for every trial and not held. Every held row's margin is scaled to its own limit, and a trial is ranked by its least slack, not by a sum.
+     - test_restoration_is_reported_and_not_held, test_restoration_is_never_held, test_least_slack_of_unequal_rows_is_the_least_in_both_orders, test_trials_file_holds_the_margin_of_every_row_and_none_for_a_failed_trial. The trials.csv of the search run in the sizing search record gives restoration for every trial.
+   * - S2
+     - One 15 % margin on every row. The wiring and load take about 53 fJ of row 4 at fs_hv_hot, so 127.5 fJ was out of reach, while offset was held at 12.75 mV.
+     - high
+     - Margins of their own: delay, sensing voltage and aged sensing voltage 10 %, energy 5 %, leakage 50 %, aged increase 20 %, offset estimate times its calibration at most 13.5 mV.
+     - test_row_holds_just_inside_its_edge_and_misses_just_outside (every held row, a maximum and a minimum among them), test_margin_is_the_distance_inside_the_limit_over_the_limit. ``make offset-500`` and ``make offset-check`` on the committed sizing (datasheet section 9).
+   * - S3
+     - The hand sizing, feasible at zero margin, could not be enqueued, and no trial of any run came as close to feasibility.
+     - high
+     - ``--enqueue SIZING``, by default the committed sizing and the hand sizing (sizing/latch_sa.hand.json), each run first on its own extraction.
+     - test_enqueue_of_a_missing_file_fails, test_enqueue_of_a_sizing_without_a_device_fails, test_enqueue_of_a_width_off_the_grid_fails, test_enqueue_of_an_unmatched_pair_fails, test_known_points_run_first_in_order_each_on_its_own_centre.
+   * - S4
+     - The equation seeds had no energy budget (157 fJ to 197 fJ, every one over row 4) and differed in one parameter only.
+     - medium
+     - A family of five seeds spends 70 % to 90 % of the energy that the load and wiring leave of row 4, each with its pull-down pair sized for the offset bound and its other groups scaled to its share. The plan's 95 % seed sat outside the search's 5 % margin, so the family stops at 90 %.
+     - test_fit_energy_spends_at_most_its_share, test_every_seed_of_the_family_keeps_its_energy_share, test_fit_offset_widens_only_the_down_group_to_the_bound. The seeds' estimated energies against their targets in the sizing search record.
+   * - S5
+     - 14 linear dimensions over ranges of a factor of 12 in width and no trust region, so 150 trials sampled the space too thinly to find the narrow feasible region.
+     - medium
+     - An estimate stage of 3000 TPE trials on the estimate alone, whose four best go on to ngspice. Widths on a log scale and lengths from a list of six. In the ngspice stage each width stays within a factor of 1.5 of the centre's.
+     - test_region_step_outside_its_range_is_refused, test_region_bounds_stay_within_the_step_on_the_grid_and_in_range, test_suggested_sizes_lie_in_the_region_on_the_grid_and_the_lengths. ``make search-benchmark`` in the sizing search record.
+
+The search's redesign was read once more by a reviewer who had no part in it. The findings of that reading on the search are below. Finding A1, on the cost of CI, was covered by the offset bench record and the CI time of every landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A2
+     - The search priced every trial on the hand sizing's extraction, rescaled, so a trial at 1.5 times the widths kept the old wire lengths while the energy margin was 7.5 fJ.
+     - high
+     - Every centre of the trust region is drawn and extracted by ``signoff extract``, and its trials run on its extraction resized. A trial that ranks above the centre is run again on its own extraction before it can become the centre, and only a sizing run on its own extraction can be chosen. The floorplan offers no finger choice of the matched groups yet, so the plan's case of a two-finger trial has nothing to test until a layout that draws one lands.
+     - test_centre_netlist_is_its_extraction_at_the_trial_sizes, test_sampled_trial_that_beats_the_best_is_rerun_on_its_own_centre_first, test_rerun_that_misses_on_its_own_centre_leaves_the_region_where_it_was, test_chosen_trial_of_a_search_ran_on_its_own_extraction.
+   * - A3
+     - Row 2 was held at 11.7 mV in the search, the bound of the 30-sample check, which a sizing at that sigma passes at five corners together with probability 0.04.
+     - medium
+     - The pre-commit check is ``make offset-500`` at 14.2 mV at every corner, with seeds fixed before the search and recorded with the sizing. The search holds the calibrated estimate at 13.5 mV. A sizing that fails the check is given back with ``--refuse`` and held infeasible. ``make offset-check`` still runs on every committed sizing and its misses stay listed.
+     - tests/test_monte_carlo.py: test_own_seeds_are_not_signoffs (the Makefile's samples, seeds and limits). tests/test_search_points.py: test_calibrated_offset_estimate_follows_the_500_samples_at_ss_lv_cold. test_refused_sizing_is_infeasible_and_never_the_best.
+   * - A4
+     - A two-finger group under 0.84 um has fingers under the kit's 0.42 um, which failed DRC only at signoff.
+     - medium
+     - Two-finger groups start at 0.84 um in the search, and the layout generator refuses a narrower finger before anything is drawn.
+     - test_two_finger_group_under_two_least_fingers_is_refused (0.835 um), test_two_finger_group_at_two_least_fingers_is_drawn (0.84 um).
+   * - A5
+     - Row 6c has a limit of 0, so a margin scaled by its limit divided by zero, and a NaN made the least margin depend on the order of the rows.
+     - medium
+     - Row 6c is scaled by row 6's 25 %, and a figure that is not a number fails the trial.
+     - test_never_faster_row_is_scaled_by_the_aged_delay_limit (-0.1 %, 0 and +0.1 %), test_least_slack_weighs_the_never_faster_row_on_its_scale (both orders), test_margin_of_a_value_that_is_not_a_number_fails.

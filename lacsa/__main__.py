@@ -19,7 +19,7 @@ STAGES = {
     "predict":       ("lacsa.predict",            "hold the estimated delay and aged increase to ngspice"),
     "age":           ("lacsa.aging.__main__",     "age latch_sa under its workloads and measure the delay it costs"),
     "guard-ring":    ("lacsa.guard_ring",         "check the guard ring and well ties of a layout"),
-    "search":        ("lacsa.search",             "size latch_sa by a seeded Optuna search over ngspice runs"),
+    "search":        ("lacsa.search.__main__",    "size latch_sa by a two-stage search over the estimate and ngspice"),
     "offset":        ("lacsa.checks.monte_carlo", "offset sigma of own mismatch samples through signoff sim"),
     "predict-space": ("lacsa.checks.predict_space", "hold the estimate to ngspice on sizings across the search"),
 }

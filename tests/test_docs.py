@@ -112,7 +112,7 @@ def test_readme_gives_every_make_target_that_runs_a_stage():
     phony = " ".join(line.split(":", 1)[1] for line in (ROOT / "Makefile").read_text().splitlines()
                      if line.startswith(".PHONY:")).split()
     listed = {cell.removeprefix("make ") for cell in table_cells(README, "| Target")}
-    left_out = {"all", "netlist", "layout", "signoff", "test", "clean", "search-unseeded"}
+    left_out = {"all", "netlist", "layout", "signoff", "test", "clean"}
     assert set(phony) - left_out == listed
 
 

@@ -108,9 +108,12 @@ def test_no_corner_measured_fails():
 # ----------------------------------------------------------------------------
 
 def test_own_seeds_are_not_signoffs():
-    recipes = {target: re.search(rf"(?m)^{target}:.*\n\t.*--samples (\d+) --seed (\d+)", MAKEFILE.read_text())
+    recipes = {target: re.search(rf"(?m)^{target}:.*\n\t.*--samples (\d+) --seed (\d+) --limit (\S+)",
+                                 MAKEFILE.read_text())
                for target in ("offset-check", "offset-500")}
     assert [int(recipes["offset-check"][2]), int(recipes["offset-500"][2])] == [SEED, monte_carlo.LONG_SEED]
+    assert [float(recipes["offset-check"][3]), float(recipes["offset-500"][3])] == [LIMIT, monte_carlo.LONG_LIMIT_MV]
+    assert int(recipes["offset-500"][1]) == monte_carlo.LONG_SAMPLES
     for found in recipes.values():
         drawn = monte_carlo.sample_seeds(int(found[2]), int(found[1]))
         assert not set(drawn) & set(monte_carlo.SIGNOFF_SEEDS)

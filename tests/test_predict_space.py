@@ -12,6 +12,7 @@ import pytest
 
 from lacsa import layout, predict, search, sizing
 from lacsa.checks import predict_space
+from lacsa.tech import GRID, MIN_GATE_LENGTH, MIN_GATE_WIDTH
 
 CASES    = Path(__file__).resolve().parent / "cases" / "predict_space"
 MAKEFILE = Path(__file__).resolve().parents[1] / "Makefile"
@@ -38,7 +39,7 @@ def test_draw_is_reproducible_for_a_fixed_seed():
 
 
 @pytest.mark.parametrize("seed", [predict_space.SEED, 1, 2])
-def test_every_drawn_sizing_lies_inside_the_search_ranges(seed):
+def test_every_drawn_sizing_lies_inside_the_first_search_ranges(seed):
     for found in predict_space.drawn(seed).values():
         sizing.check(found, "latch_sa")
         layout.devices_of(found)
@@ -46,12 +47,12 @@ def test_every_drawn_sizing_lies_inside_the_search_ranges(seed):
             sizes = {(found["devices"][role]["w"], found["devices"][role]["l"]) for role in roles}
             assert len(sizes) == 1, f"{group} is not sized alike"
             width, length = sizes.pop()
-            least = 2 * search.WIDTHS[0] if group in search.TWO_FINGER else search.WIDTHS[0]
-            step = 2 * search.GRID if group in search.TWO_FINGER else search.GRID
-            assert least - 1e-9 <= width <= search.WIDTHS[1] + 1e-9
-            assert search.LENGTHS[0] - 1e-9 <= length <= search.LENGTHS[1] + 1e-9
+            least = 2 * MIN_GATE_WIDTH if group in search.TWO_FINGER else MIN_GATE_WIDTH
+            step = 2 * GRID if group in search.TWO_FINGER else GRID
+            assert least - 1e-9 <= width <= sizing.MAX_WIDTH + 1e-9
+            assert MIN_GATE_LENGTH - 1e-9 <= length <= sizing.MAX_LENGTH + 1e-9
             assert abs((width - least) / step - round((width - least) / step)) < 1e-6
-            assert abs(length / search.GRID - round(length / search.GRID)) < 1e-6
+            assert abs(length / GRID - round(length / GRID)) < 1e-6
 
 
 def test_each_axis_takes_one_value_in_every_stratum():

@@ -39,6 +39,11 @@ LONG_SEED  = 102
 CHECK_SAMPLES  = 30
 CHECK_LIMIT_MV = 11.7
 
+# Row 2's one-sided 95 % bound for 500 samples, which a sizing must meet at
+# every corner before it is committed
+LONG_SAMPLES  = 500
+LONG_LIMIT_MV = 14.2
+
 VALUE = re.compile(r"^\s*offset_mv\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy
 
 from .. import circuit, layout, lut, netlist, predict, project, search, sizing, spice, topology
+from ..tech import GRID, MIN_GATE_LENGTH
 from ..aging.model import AgingError
 from ..equations import EstimateError
 from ..lut import kits, sweep
@@ -41,8 +42,15 @@ FAULTS = (CheckError, predict.CheckError, AgingError, EstimateError, lut.LutErro
 # ----------------------------------------------------------------------------
 
 def grid(group, axis):
-    """(least value, step, points) of one axis of a group on the search's grid."""
-    least, most, step = search.span(group, axis)
+    """(least value, step, points) of one axis of a group on the first search's linear grid.
+
+    The committed draw was made on that grid, which spans the lengths and
+    widths of the present search too.
+    """
+    if axis == "l":
+        least, most, step = MIN_GATE_LENGTH, sizing.MAX_LENGTH, GRID
+    else:
+        least, most, step = search.least_width(group), sizing.MAX_WIDTH, search.grid_of(group)
     return least, step, int((most - least) / step + 1e-6) + 1
 
 

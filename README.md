@@ -27,7 +27,7 @@ Every stage is a subcommand of `lacsa` and also runs as `python -m MODULE`. `lac
 | `lacsa predict`      | `lacsa.predict`           | Hold the estimated fresh delay and aged increase to ngspice             |
 | `lacsa age`          | `lacsa.aging`             | Age the block under its workloads and measure the delay that it costs   |
 | `lacsa guard-ring`   | `lacsa.guard_ring`        | Check the guard ring and well ties of a GDS                             |
-| `lacsa search`       | `lacsa.search`            | Size the block by a seeded Optuna search over ngspice runs              |
+| `lacsa search`       | `lacsa.search`            | Size the block: a TPE study of the estimate, then ngspice trials in trust regions |
 | `lacsa offset`       | `lacsa.checks.monte_carlo`| Offset sigma of own mismatch samples at every corner, through `signoff sim` |
 | `lacsa predict-space`| `lacsa.checks.predict_space` | Hold the estimate to ngspice on 12 sizings across the search's ranges |
 
@@ -42,9 +42,11 @@ The make targets below run these stages with the project's settings.
 | `make aged`            | Aged bench at every corner on a fresh extraction                                      |
 | `make aged-schematic`  | Aged bench on the committed schematic at every corner, run by `make` before signoff   |
 | `make cells`           | Render the committed schematic in cells/ from the sizing                              |
-| `make search`          | Sizing search on the last extraction (SEARCH_TRIALS, SEARCH_SEED, SEARCH_FLAGS)        |
-| `make offset-check`    | 30 mismatch samples a corner, held to 11.7 mV before a new sizing is committed        |
-| `make offset-500`      | 500 mismatch samples a corner (about an hour on 8 cores)                              |
+| `make search`          | Sizing search from the last extraction (SEARCH_TRIALS, SEARCH_ESTIMATE_TRIALS, SEARCH_SEED, SEARCH_FLAGS) |
+| `make search-benchmark`| The two-stage search, plain TPE and random sampling at seeds 1 to 3 on SEARCH_TRIALS ngspice trials |
+| `make offset-check`    | 30 mismatch samples a corner, held to 11.7 mV on every committed sizing               |
+| `make offset-500`      | 500 mismatch samples a corner, held to 14.2 mV before a sizing is committed (about 35 minutes on 8 cores) |
+| `make offset-calibration` | Store the ratio of the 500-sample sigma to the offset estimate at ss_lv_cold, which the search reads |
 | `make predict-space`   | The estimate on 12 drawn sizings at three corners (about two minutes on 4 cores)      |
 
 A command that runs for long prints one line to standard error as each corner or table ends, for example `[5/21] ss_lv_cold 21.3 s`. A corner that can't run (one outside the tables, for example) does not hide the others. Their results are printed, and the command then fails, naming each corner that could not run and why.
@@ -88,7 +90,7 @@ The tests (`make test`) need Python 3.11, ngspice and the sky130A PDK under $PDK
 | lacsa/guard_ring.py  | Guard ring rule script                                          |
 | lacsa/lut/           | Device tables and their lookup                                  |
 | lacsa/equations/     | Delay, equation 4, offset, leakage and energy estimates, seeds  |
-| lacsa/search.py      | Optuna sizing search                                            |
+| lacsa/search/        | Two-stage sizing search, its margins, trust region and benchmark |
 | lacsa/checks/        | Offset sigma of own mismatch samples, predict-space             |
 | lacsa/aging/         | Aging model, workloads and aged bench                           |
 | lacsa/predict.py     | Prediction check and the conditions of a corner                 |
