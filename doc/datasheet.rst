@@ -70,7 +70,7 @@ With 0.5 ns of precharge after SAE falls, a read of opposite data decided wrong 
 4 Devices
 =========
 
-The devices are sized by hand calculation, trimmed by schematic and extracted runs of the benches. The sizing search of section 10 found no sizing that holds every row it judges with its margin, so the hand sizing stands. Widths and lengths are in um.
+The devices are sized by the sizing search of section 10. The committed sizing is the fourth run's choice, run on the extraction of its own layout, and the runs that led to it are kept in the latch_sa sizing search record. The hand sizing that preceded it is kept in sizing/latch_sa.hand.json, and the tests that hold figures worked out by hand run it. Widths and lengths are in um.
 
 .. list-table::
    :header-rows: 1
@@ -81,23 +81,23 @@ The devices are sized by hand calculation, trimmed by schematic and extracted ru
      - L
    * - Mpass, MpassBar
      - pfet_01v8
-     - 1.50
+     - 1.20
      - 0.18
    * - Mtop
      - pfet_01v8
-     - 1.00
+     - 0.90
      - 0.15
    * - Mup, MupBar
      - pfet_01v8
-     - 0.60
-     - 0.20
+     - 0.465
+     - 0.18
    * - Mdown, MdownBar
      - nfet_01v8
-     - 2.50
+     - 2.53
      - 0.25
    * - Mbottom
      - nfet_01v8
-     - 1.00
+     - 1.01
      - 0.15
    * - MoutP, MoutbP
      - pfet_01v8
@@ -106,7 +106,7 @@ The devices are sized by hand calculation, trimmed by schematic and extracted ru
    * - MoutN, MoutbN
      - nfet_01v8
      - 0.42
-     - 0.15
+     - 0.18
 
 Mtop and Mbottom are drawn as two fingers each.
 
@@ -137,12 +137,12 @@ The layout is drawn by the project's gdstk generator from the kit's layers and r
 
 The latch is sensitive to any difference between S and SB. On the extracted netlist at tt, 6 aF of extra coupling from one node to SAE, or 17 aF to the tail node BOT, moved the offset by about 1 mV. A met2 tab over the S landing pad balances the coupling that the crossing of S and SB leaves unequal.
 
-The block measures 3.22 um by 13.21 um (42.54 um^2). Both stretch rows (40 um^2 and a width of 2.4 um) are missed, because the ring and its spacing take about 0.9 um of the width.
+The block measures 3.22 um by 12.74 um (41.02 um^2), from the floorplan that the generator computes for the committed sizing (the hand sizing measured 3.22 um by 13.21 um). Both stretch rows (40 um^2 and a width of 2.4 um) are missed, because the ring and its spacing take about 0.9 um of the width.
 
 6 Characteristics
 =================
 
-The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the clean-clone CI run of commit e6faabd, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). The run ended SIGNOFF OPEN, with DRC, LVS and extraction clean. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c and row 3 after aging are measured at the ten 1.62 V corners, as section 8 describes.
+The figures below were measured for the searched sizing of section 4 by ``make signoff`` (``signoff run signoff/latch_sa.toml``) on this machine on 2026-12-26, on the netlist that Magic extracted from the layout with resistance and capacitance, at the 21 corners of the specification (tt at 1.80 V and 27 C, and tt, ss, ff, sf and fs at 1.62 V or 1.98 V and -40 C or 125 C). DRC, LVS and extraction were clean, and every row of the specification was met. Each figure is the worst over the corners named in the specification and over both data polarities. Rows 6 to 6c and row 3 after aging are measured at the ten 1.62 V corners, as section 8 describes.
 
 .. list-table::
    :header-rows: 1
@@ -155,12 +155,12 @@ The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the 
    * - 1
      - Sensing delay
      - <= 300 ps
-     - 270.9 ps
+     - 267.9 ps
      - ss_lv_hot
    * - 2
      - Offset sigma, 30 samples
      - <= 15 mV
-     - 9.47 mV
+     - 14.07 mV
      - ss_lv_cold
    * - 3
      - Sensing voltage at fresh delay + 100 ps
@@ -170,17 +170,17 @@ The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the 
    * - 4
      - Energy per sense at 1.98 V
      - <= 150 fJ
-     - 145.9 fJ
+     - 140.4 fJ
      - fs_hv_hot
    * - 5
      - Idle leakage at ff and 125 C
      - <= 50 nA
-     - 13.1 nA
+     - 16.7 nA
      - ff_hv_hot
    * - 6
      - Aged delay increase at 1.62 V, worse workload and data polarity
      - <= 25 %
-     - 5.57 %
+     - 5.72 %
      - sf_lv_cold
    * - 6a
      - End-of-life shift of a fully stressed PMOS
@@ -195,12 +195,12 @@ The figures below were measured by ``signoff run signoff/latch_sa.toml`` in the 
    * - 6c
      - Least increase of the worse-polarity delay over the workloads
      - >= 0 %
-     - 0.90 %
+     - 0.94 %
      - fs_lv_hot
    * - 3 after aging
      - Sensing voltage at fresh delay + 100 ps, least over the workloads and the full-stress run
      - >= 0.7 VDD
-     - 0.863 VDD
+     - 0.862 VDD
      - sf_lv_cold
 
 The project's own rows of the same run are listed below.
@@ -214,35 +214,35 @@ The project's own rows of the same run are listed below.
      - Corner
    * - Offset with mismatch off
      - <= 2 mV
-     - 0.49 mV
-     - tt_lv_hot
+     - 0.78 mV
+     - sf_hv_hot
    * - Delay difference of the two polarities
      - <= 2 %
-     - 0.23 %
+     - 0.30 %
      - ff_hv_hot
    * - Error of the trimmed bitline differential, worse polarity
      - <= 1 mV
-     - 0.16 mV
+     - 0.14 mV
      - ff_lv_hot
    * - Bitline differential left after 2.0 ns of precharge
      - <= 2 mV
-     - 0.09 mV
+     - 0.11 mV
      - sf_lv_cold
    * - Winning node at fresh delay + 100 ps
      - >= 0.9 VDD
-     - 0.743 VDD, missed
+     - 0.718 VDD, missed
      - sf_hv_hot
    * - Estimate of the aged increase against ngspice, every workload, all 21 corners
      - <= 35 %
-     - 16.3 %
-     - ff_hv_hot
+     - 17.3 %
+     - ff_lv_hot
    * - Estimated fresh delay against ngspice
      - <= 35 %
-     - 11.1 %
+     - 12.2 %
      - sf_hv_hot
    * - Equation 4 against ngspice, every device shifted
      - <= 35 %
-     - 11.3 %
+     - 12.6 %
      - ff_lv_hot
    * - MoutN's shift under constant zeros, as ngspice held it
      - 14.5 mV to 15.5 mV
@@ -257,7 +257,7 @@ The offset of row 2 is the bitline differential v(BL) - v(BLB) at SAE 50 % at wh
 
 The offset bench finds the flip in 6.4 transients a sample on average (8 at most) over the 630 samples of a ``signoff sim`` run of every corner, where the bisection before it ran 13. Each transient ends once the outputs have parted past 3/4 and 1/4 VDD, or 1000 ps after SAE 50 %, and the next one is placed by a secant through the latch nodes' differential of the two runs nearest the flip, with bisection as the fallback. The result is the middle of a bracket of two runs that decided apart, no wider than 0.2 mV. The method, and its comparison with the bisection on the same samples (every sample within 0.18 mV), are recorded in the offset bench record.
 
-Other mismatch draws on the same extracted netlist read well above the 9.47 mV of row 2, which is the sigma of signoff's 30 samples. The table below gives the sigma of other seeds from ``signoff sim signoff/latch_sa.toml offset --corner C --samples N --seed S``, run on the extraction of the committed layout at commit 893b0d9. The draws of 100 samples or more read 11.1 mV to 12.0 mV, and row 2 is judged against those in the sizing search and the pre-commit check of section 9, not against signoff's 30 samples.
+Signoff's own 30 samples read 14.07 mV at ss_lv_cold for the searched sizing, where 500 samples of another seed read 12.78 mV (section 9), so row 2's figure lies at the high end of its sampling spread. For the hand sizing the opposite held. Its 30 samples read 9.47 mV, and the table below gives the sigma of other seeds for it from ``signoff sim signoff/latch_sa.toml offset --corner C --samples N --seed S``, run on the extraction of the hand sizing's layout at commit 893b0d9. The draws of 100 samples or more read 11.1 mV to 12.0 mV, and row 2 is judged against those in the sizing search and the pre-commit check of section 9, not against signoff's 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -283,10 +283,12 @@ Other mismatch draws on the same extracted netlist read well above the 9.47 mV o
      - ss_lv_cold
      - 11.87
 
-The 500 samples of ``make offset-500`` (section 9) read 11.89 mV at ss_lv_cold and at most 11.89 mV at every corner, and the 30 samples of ``make offset-check`` read 10.8 mV to 12.6 mV.
+For the searched sizing the 500 samples of ``make offset-500`` (section 9) read at most 12.83 mV at every corner (ss_lv_hot), and the 30 samples of ``make offset-check`` read 12.05 mV to 14.15 mV.
 
 7 Delay estimate
 ================
+
+The figures of sections 7 and 8 were measured on the hand sizing (sizing/latch_sa.hand.json) in the runs that each names, and have not been repeated for the searched sizing. Signoff holds the estimate to ngspice on the committed sizing at every corner (own rows prediction_fresh, prediction_aged and prediction_workloads).
 
 lacsa estimates the sensing delay from device tables, so that the sizing search can rank sizes without a transistor-level run. The tables hold id, gm, gds, vth and the gate and drain capacitances of nfet_01v8 and pfet_01v8 at every swept width and length, over VGS and VDS from 0 V to 2 V and VSB from 0 V to 1.6 V, at the five process corners and at -40 C, 27 C and 125 C. They also hold the threshold sigma of each geometry from the kit's mismatch models, at tt and 27 C. Each device of the latch is described by Sakurai and Newton's alpha-power law, whose alpha, K and threshold are fitted from the tables at the process, temperature and supply of the corner, at VDS = VDD from 0.1 V above the threshold to VDD.
 
@@ -1381,7 +1383,123 @@ The table below gives, for the zeros workload and the full-stress run, ngspice's
 9 Offset of other mismatch draws
 ================================
 
-Row 2 is the sigma of 30 samples drawn with signoff's own seeds (1 to 30 at every corner). Two own runs draw other seeds through ``signoff sim`` on the extracted netlist of the committed layout. ``make offset-check`` takes 30 samples a corner from seed 1010001 on. A new sizing must read at most 11.7 mV there before it is committed, which is 15 mV over 1.28, the one-sided 95 % bound on a sigma of 30 samples. ``make offset-500`` takes 500 samples a corner from seed 1020001 on and holds them to the 15 mV of row 2. Neither runs in CI. Both refuse a corner whose sigma reads 0, because mismatch always spreads the samples and a sigma of 0 means that none was applied.
+Row 2 is the sigma of 30 samples drawn with signoff's own seeds (1 to 30 at every corner). Two own runs draw other seeds through ``signoff sim`` on the extracted netlist of the committed layout. ``make offset-500`` takes 500 samples a corner from seed 1020001 on, and a new sizing must read at most 14.2 mV at every corner before it is committed, the one-sided 95 % bound of row 2 for 500 samples. ``make offset-check`` takes 30 samples a corner from seed 1010001 on and holds them to 11.7 mV, which is 15 mV over 1.28, the one-sided 95 % bound on a sigma of 30 samples. It needs a true sigma of about 9.6 mV to pass a corner with 95 % probability, so it runs on every committed sizing and its misses are listed rather than holding the search. Neither runs in CI. Both refuse a corner whose sigma reads 0, because mismatch always spreads the samples and a sigma of 0 means that none was applied.
+
+For the searched sizing, ``make offset-500`` and ``make offset-check`` read the figures below on 2026-12-26, on the extraction of the committed layout. Every corner holds the pre-commit bound of 14.2 mV, with 12.83 mV at ss_lv_hot at worst. The 30 samples of ``make offset-check`` miss 11.7 mV at every corner (12.05 mV to 14.15 mV), which signoff/pending lists. ``make offset-500`` took 46 minutes of wall time on this machine, while other runs shared its cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma of 500 samples (mV)
+     - Pre-commit bound of 14.2 mV
+     - Sigma of 30 samples (mV)
+     - Bound of 11.7 mV
+   * - tt
+     - 11.78
+     - met
+     - 12.97
+     - missed
+   * - tt_lv_cold
+     - 12.13
+     - met
+     - 13.32
+     - missed
+   * - tt_lv_hot
+     - 12.42
+     - met
+     - 13.69
+     - missed
+   * - tt_hv_cold
+     - 11.29
+     - met
+     - 12.43
+     - missed
+   * - tt_hv_hot
+     - 11.90
+     - met
+     - 13.18
+     - missed
+   * - ss_lv_cold
+     - 12.78
+     - met
+     - 14.06
+     - missed
+   * - ss_lv_hot
+     - 12.83
+     - met
+     - 14.15
+     - missed
+   * - ss_hv_cold
+     - 11.65
+     - met
+     - 12.84
+     - missed
+   * - ss_hv_hot
+     - 12.20
+     - met
+     - 13.48
+     - missed
+   * - ff_lv_cold
+     - 11.59
+     - met
+     - 12.72
+     - missed
+   * - ff_lv_hot
+     - 12.08
+     - met
+     - 13.36
+     - missed
+   * - ff_hv_cold
+     - 10.93
+     - met
+     - 12.05
+     - missed
+   * - ff_hv_hot
+     - 11.62
+     - met
+     - 12.89
+     - missed
+   * - sf_lv_cold
+     - 12.64
+     - met
+     - 13.89
+     - missed
+   * - sf_lv_hot
+     - 12.72
+     - met
+     - 14.04
+     - missed
+   * - sf_hv_cold
+     - 11.43
+     - met
+     - 12.60
+     - missed
+   * - sf_hv_hot
+     - 12.04
+     - met
+     - 13.32
+     - missed
+   * - fs_lv_cold
+     - 11.80
+     - met
+     - 12.96
+     - missed
+   * - fs_lv_hot
+     - 12.25
+     - met
+     - 13.54
+     - missed
+   * - fs_hv_cold
+     - 11.22
+     - met
+     - 12.34
+     - missed
+   * - fs_hv_hot
+     - 11.82
+     - met
+     - 13.11
+     - missed
 
 The hand sizing was committed before the pre-commit bound was set. ``make offset-check`` read the figures below for it, and missed 11.7 mV at 10 of the 21 corners, with 12.61 mV at ss_lv_cold at worst.
 
@@ -1615,7 +1733,7 @@ Every row is held with a margin of its own, scaled to its limit, so that no row 
      - 10 %
      - <= 270 ps
    * - 2
-     - Offset estimate of section 10.2 times its calibration
+     - Offset sigma of section 10.2 (the tables' estimate in the estimate stage, the pairs' sensitivities in the ngspice stage) times its calibration
      - ss_lv_cold
      - 10 %
      - <= 13.5 mV
@@ -1650,15 +1768,15 @@ Every row is held with a margin of its own, scaled to its limit, so that no row 
      - 0, scaled by 25 %
      - >= 0 %
 
-The offset bound of 13.5 mV is the sigma at which 500 samples read at most 14.2 mV with 95 % probability, so that a held sizing passes ``make offset-500`` at a corner with that probability. The calibration is the ratio of the 500-sample sigma to the estimate at ss_lv_cold for the committed sizing. ``make offset-calibration`` writes it to sizing/latch_sa.calibration.json from the runs of ``make offset-500`` and the extraction of ``make extract``. The winning node's level (restoration) is measured and written for every trial, and not held, because three recorded attempts found no sizing that holds it with the other rows.
+The offset bound of 13.5 mV is the sigma at which 500 samples read at most 14.2 mV with 95 % probability, so that a held sizing passes ``make offset-500`` at a corner with that probability. Each offset figure has a calibration, the ratio of the 500-sample sigma at ss_lv_cold to the figure, taken at the last sizing that ``make offset-500`` ran. ``make offset-calibration`` writes both to sizing/latch_sa.calibration.json from the runs of ``make offset-500`` and the extraction of ``make extract``. The winning node's level (restoration) is measured and written for every trial, and not held, because three recorded attempts found no sizing that holds it with the other rows.
 
 The estimate stage runs Optuna's TPE sampler on the estimates of section 10.2 alone, on the last extraction of the committed sizing resized to each trial (section 10.3), and maximizes the least slack over the rows that the estimate covers (1, 2, 4, 5, and 6 by equation 4 with every device at its full-stress shift). A trial costs about 2 CPU seconds, and the trials run on every core in batches. The four sizings of largest least slack go on to the ngspice stage.
 
-The ngspice stage first runs the known points, each on the extraction of its own layout: the committed sizing and the hand sizing (sizing/latch_sa.hand.json), or the files given to ``--enqueue``, then the equation seeds and the estimate stage's four. The best of them is the centre of a trust region, in which every width may move at most a factor of 1.5 from the centre's. TPE draws trials in the region, each run on the centre's extraction resized to its sizes. The study minimizes the least slack's shortfall while no trial is feasible, and the floorplan area among trials that keep every margin once one is. A trial that ranks above the centre is drawn, extracted by ``signoff extract`` and run again on its own extraction, and only that run can make it the new centre. The aged bench runs only for a trial that holds every other row. The chosen sizing is the feasible trial of least area that was run on its own extraction. Every trial is written to trials.csv in the run folder with its sizes, figures and scaled margins, and the estimate stage's trials to estimate.csv. Trials, seeds and the region are counts, and the sampler seeds are fixed.
+The ngspice stage first runs the known points, each on the extraction of its own layout: the committed sizing and the hand sizing (sizing/latch_sa.hand.json), or the files given to ``--enqueue``, then the equation seeds and the estimate stage's four. The best of them is the centre of a trust region, in which every width may move at most a factor of 1.5 from the centre's and every length stays at the centre's or a neighbour of it in the list. TPE draws trials in the region, each run on the centre's extraction resized to its sizes. The study minimizes the least slack's shortfall while no trial is feasible, and the floorplan area among trials that keep every margin once one is. A trial that ranks above the centre is drawn, extracted by ``signoff extract`` and run again on its own extraction, and only that run can make it the new centre. The aged bench runs only for a trial that holds every other row. The chosen sizing is the feasible trial of least area that was run on its own extraction. Every trial is written to trials.csv in the run folder with its sizes, figures and scaled margins, and the estimate stage's trials to estimate.csv. Trials, seeds and the region are counts, and the sampler seeds are fixed.
 
 The equation seeds are a family. The load and wiring energy of the committed sizing's extraction at ff_hv_hot and fs_hv_hot is subtracted from row 4's 150 fJ, and each seed spends 70 %, 75 %, 80 %, 85 % or 90 % of what is left. For each length of the pull-down pair, the pair is widened until the calibrated offset estimate meets 13.5 mV, every other group is scaled by one factor to the largest that keeps the estimated energy within the seed's share, and the length of least estimated delay at ss_lv_cold is kept. A seed that the estimate does not hold is still run, as a record of the equations.
 
-Before a sizing is committed, ``make offset-500`` must read at most 14.2 mV at every corner, with the seeds of section 9, which were fixed before the search and are recorded with the sizing. A sizing that fails it is given back to the search with ``--refuse`` and is then held infeasible. The record of the search runs and of the benchmark against plain TPE and random sampling is kept in the sizing search record.
+Before a sizing is committed, ``make offset-500`` must read at most 14.2 mV at every corner, with the seeds of section 9, which were fixed before the search and are recorded with the sizing. A sizing that fails it is given back to the search with ``--refuse`` and is then held infeasible. The record of the search runs and of the benchmark against plain TPE and random sampling is kept in the latch_sa sizing search record.
 
 10.2 Estimates
 --------------
@@ -1671,7 +1789,10 @@ The estimates below are read from the device tables. A geometry between the swep
    * - Estimate
      - Method
      - Compared with
-   * - Offset sigma
+   * - Offset sigma, pair sensitivities (ngspice stage)
+     - The offset bench, mismatch off, run once as it is and once with the threshold of one device of each matched pair raised by 10 mV through a gate-series source. The offset moved per threshold moved is the pair's slope, and the sigma is the root sum of squares of each slope times the pair's threshold sigma from the tables, times the square root of 2.
+     - At ss_lv_cold on the extracted netlist, six sizings read 0.944 to 1.039 times the sigma of 500 samples (latch_sa sizing search record, section 5).
+   * - Offset sigma, tables (estimate stage)
      - The threshold sigma of each matched pair, weighted by its gm over the pull-down pair's gm at SAE 50 %, root sum of squares, referred to the bitline by the lag of the latch nodes behind it at SAE 50 % (case E1 of the design review)
      - A 10 mV step on Mdown's threshold moved the bisected offset by 1.17 mV per mV at tt on the schematic, and the estimate's lag is 1.22 (tests/test_offset.py). For the hand sizing the estimate reads 12.18 mV at ss_lv_cold on the extracted netlist, against 11.89 mV of the 500 samples of section 9.
    * - Idle leakage
@@ -1681,7 +1802,7 @@ The estimates below are read from the device tables. A geometry between the swep
      - The switched capacitances of the latch nodes, BOT, TOP, the outputs and loads, the enable gates and the wiring, in a sense step and a restore step. Short-circuit and crowbar current are left out.
      - 100.8 fJ against the sense bench's 106.0 fJ at ff, 1.98 V and 125 C on the schematic (tests/test_leakage_energy.py)
 
-At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from the estimate alone, because a few fixed samples would let it keep a lucky draw, and scales it by the calibration of section 10.1. For the hand sizing the estimate read 11.56 mV at ss_lv_cold on the extracted netlist and 500 samples of ``make offset-500`` read 11.89 mV, a ratio of 1.028.
+At SAE 50 % the pull-up pair has no gate drive and the pass pair no drain voltage yet, so the pull-down pair carries nearly all of the offset sigma. The search judges the offset from an estimate, because a few fixed samples would let it keep a lucky draw, and scales it by the calibration of section 10.1. The tables' estimate takes the lag from a transient that starts with S and SB on their bitlines, so it reads a narrow pass pair's lag short. For the hand sizing it read 11.56 mV at ss_lv_cold against 11.89 mV of 500 samples (a ratio of 1.028), and for a sizing with a pass pair of 0.985 um 12.79 mV against 14.69 mV (1.149). The pairs' sensitivities read the lag from the bench itself, 1.40 mV per mV for the hand sizing and 1.54 mV per mV for the other, and they follow the 500 samples within 6 %. The ngspice stage therefore holds the sensitivity figure, at four offset benches a trial, and the estimate stage keeps the tables' estimate, which costs no simulation.
 
 10.3 Trial netlists
 -------------------
@@ -1691,4 +1812,4 @@ A trial's netlist is the extraction of its centre (or of the committed sizing in
 11 Not characterised
 ====================
 
-The winning node reaches only 0.74 VDD to 0.82 VDD at the sensing time, against the project's own 0.9 VDD, and is recorded as out of reach with the present floorplan. The hand sizing misses the pre-commit offset bound of section 9. With the extracted wiring raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot, so row 4 has no margin for wiring above its extracted value. Kickback is not characterised yet. The aged delay is characterised at the end of the lifetime only, because the study's runs against stress time and supply are not made yet.
+The winning node reaches only 0.72 VDD to 0.81 VDD at the sensing time, against the project's own 0.9 VDD, and is recorded as out of reach with the present floorplan. The 30 samples of ``make offset-check`` miss their 11.7 mV bound at every corner (section 9). With the extracted wiring of the hand sizing raised by 15 % in capacitance and 20 % in resistance, a run outside signoff read 283 ps at ss_lv_hot and 150.6 fJ at fs_hv_hot. That wiring corner has not been run on the searched sizing, which reads 140.4 fJ with its extracted wiring. Kickback is not characterised yet. The aged delay is characterised at the end of the lifetime only, because the study's runs against stress time and supply are not made yet.

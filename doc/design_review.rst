@@ -262,7 +262,7 @@ The first search (a seeded TPE over 14 linear widths and lengths, holding nine r
      - Restoration, out of reach in three recorded attempts, was held in every run, and its unscaled constraint weighed about ten times the others in the sum by which TPE ranked infeasible trials.
      - high
      - Restoration is measured and written for every trial and not held. Every held row's margin is scaled to its own limit, and a trial is ranked by its least slack, not by a sum.
-     - test_restoration_is_reported_and_not_held, test_restoration_is_never_held, test_least_slack_of_unequal_rows_is_the_least_in_both_orders, test_trials_file_holds_the_margin_of_every_row_and_none_for_a_failed_trial. The trials.csv of the search run in the sizing search record gives restoration for every trial.
+     - test_restoration_is_reported_and_not_held, test_restoration_is_never_held, test_least_slack_of_unequal_rows_is_the_least_in_both_orders, test_trials_file_holds_the_margin_of_every_row_and_none_for_a_failed_trial. The latch_sa sizing search record gives the winning node of every known point of each run (sections 2 to 4), read from the runs' trials.csv.
    * - S2
      - One 15 % margin on every row. The wiring and load take about 53 fJ of row 4 at fs_hv_hot, so 127.5 fJ was out of reach, while offset was held at 12.75 mV.
      - high
@@ -277,12 +277,12 @@ The first search (a seeded TPE over 14 linear widths and lengths, holding nine r
      - The equation seeds had no energy budget (157 fJ to 197 fJ, every one over row 4) and differed in one parameter only.
      - medium
      - A family of five seeds spends 70 % to 90 % of the energy that the load and wiring leave of row 4, each with its pull-down pair sized for the offset bound and its other groups scaled to its share. The plan's 95 % seed sat outside the search's 5 % margin, so the family stops at 90 %.
-     - test_fit_energy_spends_at_most_its_share, test_every_seed_of_the_family_keeps_its_energy_share, test_fit_offset_widens_only_the_down_group_to_the_bound. The seeds' estimated energies against their targets in the sizing search record.
+     - test_fit_energy_spends_at_most_its_share, test_every_seed_of_the_family_keeps_its_energy_share, test_fit_offset_widens_only_the_down_group_to_the_bound. The seeds' figures in ngspice in the latch_sa sizing search record, sections 2 and 6.
    * - S5
      - 14 linear dimensions over ranges of a factor of 12 in width and no trust region, so 150 trials sampled the space too thinly to find the narrow feasible region.
      - medium
      - An estimate stage of 3000 TPE trials on the estimate alone, whose four best go on to ngspice. Widths on a log scale and lengths from a list of six. In the ngspice stage each width stays within a factor of 1.5 of the centre's.
-     - test_region_step_outside_its_range_is_refused, test_region_bounds_stay_within_the_step_on_the_grid_and_in_range, test_suggested_sizes_lie_in_the_region_on_the_grid_and_the_lengths. ``make search-benchmark`` in the sizing search record.
+     - test_region_step_outside_its_range_is_refused, test_region_bounds_stay_within_the_step_on_the_grid_and_in_range, test_suggested_sizes_lie_in_the_region_on_the_grid_and_the_lengths. ``make search-benchmark``, run in part (latch_sa sizing search record, section 8), and open in signoff/pending until it runs whole.
 
 The search's redesign was read once more by a reviewer who had no part in it. The findings of that reading on the search are below. Finding A1, on the cost of CI, was covered by the offset bench record and the CI time of every landing.
 
@@ -315,3 +315,20 @@ The search's redesign was read once more by a reviewer who had no part in it. Th
      - medium
      - Row 6c is scaled by row 6's 25 %, and a figure that is not a number fails the trial.
      - test_never_faster_row_is_scaled_by_the_aged_delay_limit (-0.1 %, 0 and +0.1 %), test_least_slack_weighs_the_never_faster_row_on_its_scale (both orders), test_margin_of_a_value_that_is_not_a_number_fails.
+
+The case below was found when the first sizing that the search chose was put to the pre-commit check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The search's sizing (pass pair 0.985 um, pull-down pair 2.155/0.25) read 14.69 mV in 500 samples at ss_lv_cold against 14.2 mV, where the calibrated estimate read 13.15 mV. The tables' estimate starts its transient with S and SB on their bitlines, so it read the lag as 1.34 where the bench reads 1.54, and its calibration at the hand sizing (1.028) did not carry to a narrower pass pair (1.149).
+     - high
+     - The ngspice stage holds the offset sigma from the pairs' sensitivities in the offset bench itself (datasheet section 10.2), calibrated at the last sizing that ``make offset-500`` ran. The refused sizing is given back to the search with ``--refuse``. The estimate stage keeps the tables' estimate.
+     - tests/test_sensitivity.py (slopes from the bench's offsets, every finger shifted, a bench without a figure fails). tests/test_search_points.py: test_calibrated_sensitivity_figure_follows_the_500_samples_at_ss_lv_cold. Six sizings in the latch_sa sizing search record, section 5, within 6 % of 500 samples.

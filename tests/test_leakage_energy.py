@@ -16,16 +16,16 @@ from lacsa.equations import leakage as leakages
 from lacsa.lut import kits, sweep
 from lacsa.lut.__main__ import sizing_geometries
 
-SCHEMATIC = Path("cells/latch_sa.spice")
+SCHEMATIC = Path("tests/cases/latch_sa_hand.spice")
 HOT       = equations.Conditions("ff", 1.98, 125, 0.1, 5e-15, 50e-15)
 PARAMS    = {"dvbl": HOT.dvbl, "cload": HOT.cload, "cbl": HOT.cbl}
 
 
 @pytest.fixture(scope="session")
 def hot_folder(tmp_path_factory):
-    """Tables of the committed sizing and the bench's drivers at ff and 125 C."""
+    """Tables of the hand sizing and the bench's drivers at ff and 125 C."""
     folder = tmp_path_factory.mktemp("lut_hot")
-    geometries = sizing_geometries("sizing/latch_sa.json", "latch_sa", ["benches/stimulus.sp"])
+    geometries = sizing_geometries("sizing/latch_sa.hand.json", "latch_sa", ["benches/stimulus.sp"])
     with ThreadPoolExecutor(max_workers=len(geometries)) as pool:
         runs = [pool.submit(sweep.sweep, kits.SKY130, device, HOT.process, HOT.temp, found, folder)
                 for device, found in geometries.items()]

@@ -2,6 +2,7 @@
 # test_lut.py    Device tables against ngspice and bad inputs
 # ----------------------------------------------------------------------------
 
+import math
 import shutil
 import subprocess
 import sys
@@ -322,10 +323,14 @@ def test_raw_missing_file_fails(tmp_path):
 
 def test_between_widths_of_one_length_is_the_linear_blend(lut_folder):
     found = lut.load("nfet_01v8", PROCESS, TEMP, folder=lut_folder, between=True)
-    low = found.lookup("id", 0.42, 0.15, 0.9, 0.9)
-    high = found.lookup("id", 0.5, 0.15, 0.9, 0.9)
+    swept = sorted(float(w) for w, l in zip(found.widths, found.lengths) if abs(l - 0.15) < 1e-9)
+    narrow = max(w for w in swept if w < 0.48)
+    wide = min(w for w in swept if w > 0.48)
+    low = found.lookup("id", narrow, 0.15, 0.9, 0.9)
+    high = found.lookup("id", wide, 0.15, 0.9, 0.9)
     assert low != pytest.approx(high, rel=1e-2)
-    assert found.lookup("id", 0.48, 0.15, 0.9, 0.9) == pytest.approx(0.25 * low + 0.75 * high, rel=1e-9)
+    share = (0.48 - narrow) / (wide - narrow)
+    assert found.lookup("id", 0.48, 0.15, 0.9, 0.9) == pytest.approx((1 - share) * low + share * high, rel=1e-9)
 
 
 def test_swept_geometry_is_its_own_value_with_between(lut_folder):
@@ -372,3 +377,14 @@ def test_sigma_between_is_log_linear(tmp_path):
     assert lut.sigma_vth("nfet_01v8", 2.0, 0.5, folder=tmp_path, between=True) == pytest.approx(5e-3, rel=1e-12)
     with pytest.raises(lut.LutError, match="no geometry w=2 l=0.5"):
         lut.sigma_vth("nfet_01v8", 2.0, 0.5, folder=tmp_path)
+
+
+@pytest.mark.xfail(strict=True, reason="each geometry's threshold sigma is one draw of 200 samples, about 5 % of "
+                                       "spread, so two nearly equal geometries can read far apart (listed in "
+                                       "signoff/pending as lacsa:mismatch_tables)")
+def test_threshold_sigma_of_nearly_equal_geometries_follows_the_area_law(lut_folder):
+    # The hand sizing's pull-down pair and the committed one differ by 1.2 % in width, so their sigmas
+    # should differ by 0.6 %; the tables of the tests read them 12 % apart.
+    hand = lut.sigma_vth("nfet_01v8", 2.5, 0.25, lut_folder)
+    committed = lut.sigma_vth("nfet_01v8", 2.53, 0.25, lut_folder)
+    assert committed == pytest.approx(hand * math.sqrt(2.5 / 2.53), rel=0.03)

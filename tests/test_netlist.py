@@ -12,6 +12,7 @@ from lacsa import netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "latch_sa.json"
+HAND   = ROOT / "sizing" / "latch_sa.hand.json"
 
 
 def committed():
@@ -26,6 +27,11 @@ def device_line(text, name):
 def test_committed_schematic_is_rendered_from_the_sizing():
     text = netlist.render(sizing.load(SIZING, "latch_sa"))
     assert text == (ROOT / "cells" / "latch_sa.spice").read_text()
+
+
+def test_hand_schematic_of_the_tests_is_rendered_from_the_hand_sizing():
+    text = netlist.render(sizing.load(HAND, "latch_sa"), sizing_path="sizing/latch_sa.hand.json")
+    assert text == (ROOT / "tests" / "cases" / "latch_sa_hand.spice").read_text()
 
 
 def test_template_holds_every_device_of_the_topology_once():
@@ -45,7 +51,7 @@ def test_every_device_carries_its_type_and_sizes():
 
 
 def test_sizes_render_exactly_on_the_grid():
-    data = committed()
+    data = json.loads(HAND.read_text())
     data["devices"]["Mbottom"].update(w=0.425, l=0.155)
     data["devices"]["Mtop"].update(l=0.175)
     data["devices"]["Mdown"].update(l=0.255)
@@ -58,7 +64,7 @@ def test_sizes_render_exactly_on_the_grid():
 @pytest.mark.parametrize("field, value, text", [("w", 0.42, "w=0.420 l=0.150"), ("l", 0.15, "w=0.420 l=0.150"),
                                                 ("w", 5.0, "w=5.000 l=0.150"), ("l", 1.0, "w=0.420 l=1.000")])
 def test_range_ends_render(field, value, text):
-    data = committed()
+    data = json.loads(HAND.read_text())
     data["devices"]["MoutN"][field] = value
     assert device_line(netlist.render(data), "MoutN").endswith(f" {text}")
 

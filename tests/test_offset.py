@@ -14,7 +14,7 @@ from lacsa.equations import latch_sa as equations
 from lacsa.equations import offset
 
 ROOT      = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells" / "latch_sa.spice"
+SCHEMATIC = ROOT / "tests" / "cases" / "latch_sa_hand.spice"
 TT        = equations.Conditions("tt", 1.8, 27, 0.1, 5e-15, 50e-15)
 STEP      = 0.010   # V on Mdown's threshold
 

@@ -12,7 +12,7 @@ import pytest
 
 from lacsa import predict, spice
 
-SCHEMATIC = "cells/latch_sa.spice"
+SCHEMATIC = str(Path(__file__).resolve().parents[1] / "tests" / "cases" / "latch_sa_hand.spice")
 
 
 def result(predicted_ps=100.0, predicted_increase=4.0):

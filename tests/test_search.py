@@ -21,13 +21,13 @@ from lacsa.search.study import write_trials
 ROOT      = Path(__file__).resolve().parents[1]
 LIMITS    = ROOT / "signoff" / "latch_sa.limits.toml"
 CONFIG    = ROOT / "signoff" / "latch_sa.toml"
-SIZING    = ROOT / "sizing" / "latch_sa.json"
+SIZING    = ROOT / "sizing" / "latch_sa.hand.json"
 SCHEMATIC = ROOT / "cells" / "latch_sa.spice"
 WIRED     = ROOT / "tests" / "cases" / "latch_sa_wired.spice"
 PROG      = "python -m lacsa.search: "
 
 
-def committed():
+def hand():
     return sizing.load(SIZING, "latch_sa")
 
 
@@ -221,7 +221,7 @@ def with_width(sized, role, width):
 
 @pytest.mark.parametrize("group", space.TWO_FINGER)
 def test_two_finger_group_under_two_least_fingers_is_refused(group, tmp_path):
-    narrow = with_width(committed(), ROLES[group], 0.835)
+    narrow = with_width(hand(), ROLES[group], 0.835)
     with pytest.raises(layout.LayoutError, match=f"{ROLES[group]} is drawn as two fingers"):
         layout.devices_of(narrow)
     with pytest.raises(layout.LayoutError, match=f"{ROLES[group]} is drawn as two fingers"):
@@ -232,14 +232,14 @@ def test_two_finger_group_under_two_least_fingers_is_refused(group, tmp_path):
 @pytest.mark.parametrize("group", space.TWO_FINGER)
 def test_sizing_file_of_a_narrow_two_finger_group_is_not_a_known_point(group, tmp_path):
     path = tmp_path / "narrow.json"
-    path.write_text(json.dumps(with_width(committed(), ROLES[group], 0.835)))
+    path.write_text(json.dumps(with_width(hand(), ROLES[group], 0.835)))
     with pytest.raises(search.SearchError, match=f"--enqueue .*{ROLES[group]} is drawn as two fingers"):
-        search.known_point(path, committed())
+        search.known_point(path, hand())
 
 
 @pytest.mark.parametrize("group", space.TWO_FINGER)
 def test_groups_put_a_two_finger_width_on_the_finger_grid(group):
-    sized = search.with_groups(committed(), {group: (0.835, 0.15)})
+    sized = search.with_groups(hand(), {group: (0.835, 0.15)})
     assert on_grid(sized["devices"][ROLES[group]]["w"], 0.01)
     assert sized["devices"][ROLES[group]]["w"] >= 0.84
 
@@ -266,7 +266,7 @@ def fingers_drawn(path, sized, group):
 
 @pytest.mark.parametrize("group", space.TWO_FINGER)
 def test_two_finger_group_at_two_least_fingers_is_drawn(group, tmp_path):
-    sized = search.with_groups(committed(), {group: (0.84, 0.15)})
+    sized = search.with_groups(hand(), {group: (0.84, 0.15)})
     kind = sized["devices"][ROLES[group]]["type"]
     path = tmp_path / "least.gds"
     layout.write_gds(sized, path)
@@ -279,7 +279,7 @@ def test_two_finger_group_at_two_least_fingers_is_drawn(group, tmp_path):
 # ----------------------------------------------------------------------------
 
 def region_centres():
-    found = {"committed": search.groups_of(committed())}
+    found = {"committed": search.groups_of(hand())}
     found["least"] = {group: (search.least_width(group), 0.15) for group in search.GROUPS}
     found["widest"] = {group: (search.WIDEST, 0.5) for group in search.GROUPS}
     found["odd"] = {group: (2.38 if group in search.TWO_FINGER else 1.235, 0.2) for group in search.GROUPS}
@@ -289,11 +289,11 @@ def region_centres():
 @pytest.mark.parametrize("step", [1.51, 1.0, 0.9, math.nan])
 def test_region_step_outside_its_range_is_refused(step):
     with pytest.raises(search.SearchError, match="trust-region step"):
-        search.Region(search.groups_of(committed()), step=step)
+        search.Region(search.groups_of(hand()), step=step)
 
 
 def test_region_step_of_one_and_a_half_is_accepted():
-    assert search.Region(search.groups_of(committed()), step=1.5).step == 1.5
+    assert search.Region(search.groups_of(hand()), step=1.5).step == 1.5
 
 
 @pytest.mark.parametrize("name", ["committed", "least", "widest", "odd"])
@@ -318,7 +318,7 @@ def test_region_bounds_stay_within_the_step_on_the_grid_and_in_range(name):
     ("bottom", 1.03,  1.54, 1.55),
 ])
 def test_region_check_keeps_the_widest_grid_width_and_refuses_the_next(group, width, kept, refused):
-    centre = search.groups_of(committed()) | {group: (width, 0.2)}
+    centre = search.groups_of(hand()) | {group: (width, 0.2)}
     region = search.Region(centre)
     assert region.check({group: (kept, 0.2)}) == {group: (kept, 0.2)}
     assert region.holds({group: (kept, 0.2)})
@@ -328,7 +328,7 @@ def test_region_check_keeps_the_widest_grid_width_and_refuses_the_next(group, wi
 
 
 def test_region_check_refuses_a_width_under_the_step():
-    region = search.Region(search.groups_of(committed()))
+    region = search.Region(search.groups_of(hand()))
     least, _ = region.bounds("down")
     region.check({"down": (least, 0.25)})
     with pytest.raises(search.SearchError, match="down at"):
@@ -337,7 +337,7 @@ def test_region_check_refuses_a_width_under_the_step():
 
 @pytest.mark.parametrize("inside", [True, False])
 def test_suggested_sizes_lie_in_the_region_on_the_grid_and_the_lengths(inside):
-    region = search.Region(search.groups_of(committed())) if inside else None
+    region = search.Region(search.groups_of(hand())) if inside else None
     study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=7))
     for _ in range(20):
         groups = search.suggest(study.ask(), region)
@@ -346,10 +346,23 @@ def test_suggested_sizes_lie_in_the_region_on_the_grid_and_the_lengths(inside):
             least, most = region.bounds(group) if region else (search.least_width(group), search.WIDEST)
             assert least <= width <= most
             assert on_grid(width, search.grid_of(group))
-            assert length in search.LENGTHS
+            assert length in (region.lengths(group) if region else search.LENGTHS)
         if region:
             region.check(groups)
-        search.with_groups(committed(), groups)
+            assert region.holds(groups)
+        search.with_groups(hand(), groups)
+
+
+@pytest.mark.parametrize("length, lengths", [(0.15, (0.15, 0.18)), (0.2, (0.18, 0.2, 0.25)),
+                                             (0.25, (0.2, 0.25, 0.35)), (0.5, (0.35, 0.5)), (0.3, (0.3,))])
+def test_region_keeps_each_length_at_the_centre_or_a_neighbour_in_the_list(length, lengths):
+    region = search.Region(search.groups_of(hand()) | {"down": (2.5, length)})
+    assert region.lengths("down") == lengths
+    inside = search.groups_of(hand()) | {"down": (2.5, lengths[-1])}
+    assert region.holds(inside)
+    if length in search.LENGTHS:
+        outside = [other for other in search.LENGTHS if other not in lengths][0]
+        assert not region.holds(inside | {"down": (2.5, outside)})
 
 
 # ----------------------------------------------------------------------------
@@ -370,7 +383,8 @@ def guarded(monkeypatch):
 def calibration_file(tmp_path):
     path = tmp_path / "calibration.json"
     path.write_text(json.dumps({"generator": "test", "corner": "ss_lv_cold", "samples": 500, "seed": 1,
-                                "sigma_mv": 12.0, "estimate_mv": 10.0, "devices": committed()["devices"]}))
+                                "sigma_mv": 12.0, "estimate_mv": 10.0, "sensitivity_mv": 12.5,
+                                "devices": hand()["devices"]}))
     return path
 
 
@@ -399,18 +413,18 @@ def test_enqueue_of_a_missing_file_fails(capsys, tmp_path, guarded):
 
 
 def test_enqueue_of_a_sizing_without_a_device_fails(capsys, tmp_path, guarded):
-    sized = committed()
+    sized = hand()
     del sized["devices"]["MoutbN"]
     assert "has no sizes for MoutbN" in enqueued(capsys, tmp_path, sized)
 
 
 def test_enqueue_of_a_width_off_the_grid_fails(capsys, tmp_path, guarded):
-    line = enqueued(capsys, tmp_path, with_width(committed(), "Mup", 0.6012))
+    line = enqueued(capsys, tmp_path, with_width(hand(), "Mup", 0.6012))
     assert "Mup at w=0.6012 is off the 5 nm grid" in line
 
 
 def test_enqueue_of_an_unmatched_pair_fails(capsys, tmp_path, guarded):
-    assert "share one diffusion row" in enqueued(capsys, tmp_path, with_width(committed(), "MupBar", 0.65))
+    assert "share one diffusion row" in enqueued(capsys, tmp_path, with_width(hand(), "MupBar", 0.65))
 
 
 def test_refuse_of_a_missing_file_fails(capsys, tmp_path, guarded):
@@ -500,7 +514,7 @@ def parts_of(text, letter):
 
 def test_allowance_at_the_extracted_sizes_is_the_extraction():
     text = WIRED.read_text()
-    same = search.resized(text, committed()["devices"])
+    same = search.resized(text, hand()["devices"])
     for name, device in devices_of(text).items():
         assert (devices_of(same)[name].w, devices_of(same)[name].l) == (device.w, device.l)
     for letter in "cr":
@@ -508,7 +522,7 @@ def test_allowance_at_the_extracted_sizes_is_the_extraction():
 
 
 def test_allowance_resizes_devices_terminal_resistors_and_wiring():
-    sizes = committed()["devices"]
+    sizes = hand()["devices"]
     sizes["Mup"]["w"] = sizes["MupBar"]["w"] = 1.2
     sizes["Mbottom"]["w"] = 2.0
     sizes["Mdown"]["l"] = sizes["MdownBar"]["l"] = 0.5
@@ -536,11 +550,11 @@ def test_allowance_resizes_devices_terminal_resistors_and_wiring():
 
 def test_allowance_of_a_netlist_that_is_not_the_latch_fails():
     with pytest.raises(circuit.NetlistError, match="no .subckt latch_sa"):
-        search.resized(".subckt other a b\n.ends other\n", committed()["devices"])
+        search.resized(".subckt other a b\n.ends other\n", hand()["devices"])
 
 
 def wired_centre():
-    base = committed()
+    base = hand()
     return search.Centre(0, base, WIRED.read_text(), search.area_of(base)[2])
 
 
@@ -579,7 +593,7 @@ AGED = {"delay_increase_pct": 5.0, "min_increase_pct": 1.0, "vsense_ratio": 0.93
 
 @pytest.fixture
 def evaluator(tmp_path, rows):
-    found = trials.Evaluator(committed(), predict.read_corners(LIMITS), rows, tmp_path, tmp_path / "lut",
+    found = trials.Evaluator(hand(), predict.read_corners(LIMITS), rows, tmp_path, tmp_path / "lut",
                              calibration=1.0, jobs=2)
     found.runs = []
     found.offset = lambda path, corner: found.runs.append(("estimate", corner)) or {"offset_mv": 10.0}
@@ -601,7 +615,7 @@ def benches(evaluator, aged=None, **changes):
 
 
 def run_committed(evaluator):
-    return evaluator(0, search.groups_of(committed()), wired_centre(), "committed")
+    return evaluator(0, search.groups_of(hand()), wired_centre(), "committed")
 
 
 def test_trial_that_holds_every_row_runs_the_aged_bench_and_is_feasible(evaluator, tmp_path):
@@ -610,7 +624,7 @@ def test_trial_that_holds_every_row_runs_the_aged_bench_and_is_feasible(evaluato
     assert ("aged", "ss_lv_cold") in evaluator.runs and ("leak", "ff_hv_hot") in evaluator.runs
     assert found.figures["offset"] == {"ss_lv_cold": pytest.approx(10.0)}
     assert found.slacks["aged_delay"] == pytest.approx(0.6)
-    assert found.area == pytest.approx(search.area_of(committed())[0])
+    assert found.area == pytest.approx(search.area_of(hand())[0])
     written = tmp_path / "trials" / "trial_0000" / "latch_sa.spice"
     assert written.read_text().startswith("* latch_sa: extraction of centre 0 at the sizes of trial 0\n")
 
@@ -675,7 +689,7 @@ def test_feasible_trial_scores_its_area():
 
 
 def test_infeasible_trial_scores_above_the_widest_feasible_one():
-    widest = search.with_groups(committed(), {group: (search.WIDEST, search.LENGTHS[-1]) for group in search.GROUPS})
+    widest = search.with_groups(hand(), {group: (search.WIDEST, search.LENGTHS[-1]) for group in search.GROUPS})
     area = search.area_of(widest)[0]
     assert outcome(0, area, 0.0).score() < outcome(1, 1.0, -1e-6).score()
 
@@ -754,7 +768,7 @@ class StubEstimator:
     """Estimator whose latch is the groups of a sizing, with the energy, offset and delay of closed forms."""
 
     def __init__(self, rows):
-        self.rows, self.base, self.calibration = rows, committed(), 1.0
+        self.rows, self.base, self.calibration = rows, hand(), 1.0
         self.conditions = {corner: None for row in rows.values() for corner in row.corners}
         self.tables = {corner: type("Tables", (), {"folder": None, "kit": "sky130"})() for corner in self.conditions}
         self.stimulus = None
@@ -787,7 +801,7 @@ def test_every_seed_of_the_family_keeps_its_energy_share(rows, monkeypatch):
         assert seed.target == pytest.approx(target)
         assert energy_of(seed.groups) <= target and seed.energy == pytest.approx(energy_of(seed.groups))
         assert seed.offset <= search.OFFSET_BOUND_MV
-        search.with_groups(committed(), seed.groups)
+        search.with_groups(hand(), seed.groups)
 
 
 @pytest.mark.parametrize("threshold, expected", [(1.0, 1.0), (1.0001, 1.005), (0.1, 0.42), (4.999, 5.0)])

@@ -13,7 +13,7 @@ from lacsa.equations import energy as energies
 from lacsa.equations import latch_sa as equations
 from lacsa.lut import kits, sweep
 from lacsa.lut.__main__ import sizing_geometries
-from lacsa.search import allowance, calibration
+from lacsa.search import allowance, calibration, sensitivity
 
 ROOT    = Path(__file__).resolve().parents[1]
 SIZING  = ROOT / "sizing" / "latch_sa.json"
@@ -67,3 +67,10 @@ def test_calibrated_offset_estimate_follows_the_500_samples_at_ss_lv_cold(extrac
         "the calibration was taken at another sizing; run make offset-500 offset-calibration"
     estimate = calibration.estimate_mv(extracted, stored.corner, corner_tables)
     assert estimate * stored.ratio == pytest.approx(stored.sigma_mv, rel=0.15)
+
+
+def test_calibrated_sensitivity_figure_follows_the_500_samples_at_ss_lv_cold(extracted, corner_tables, tmp_path):
+    stored = calibration.load()
+    found = sensitivity.measure(extracted, CORNERS[stored.corner], tmp_path, corner_tables)
+    assert found.slopes["Mdown"] > 1.0
+    assert found.sigma * stored.sensitivity_ratio == pytest.approx(stored.sigma_mv, rel=0.15)

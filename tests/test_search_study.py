@@ -279,3 +279,23 @@ def test_summary_of_a_search_with_nothing_feasible_names_the_closest_trial(rows)
     assert "first feasible trial none" in text
     assert "closest trial 1 (tpe)" in text and "on energy" in text
     assert "restoration" in text and "not held" in text
+
+
+def test_studies_of_two_runs_of_neighbouring_seeds_draw_apart(rows, centres, monkeypatch):
+    # The benchmark's first runs took seed + centres, so run 1's second study drew as run 2's first.
+    drawn = {}
+    made = study.make_study
+
+    def recorded(sampler, seed, region, outcomes):
+        drawn.setdefault(current[0], []).append(seed)
+        return made(sampler, seed, region, outcomes)
+
+    monkeypatch.setattr(study, "make_study", recorded)
+    current = [None]
+    for seed in (1, 2):
+        current[0] = seed
+        searched(rows, 12, seed=seed, known=())
+    assert drawn[1] and drawn[2] and not set(drawn[1]) & set(drawn[2])
+    assert study.study_seed(1, 3) != study.study_seed(2, 2)
+    with pytest.raises(study.SearchError, match="at most 999"):
+        study.study_seed(1, study.SEED_STRIDE)

@@ -11,6 +11,7 @@ from lacsa import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing" / "latch_sa.json"
+HAND   = ROOT / "sizing" / "latch_sa.hand.json"
 
 
 def committed():
@@ -74,7 +75,7 @@ def test_width_that_is_not_a_number_fails(tmp_path, value):
 
 @pytest.mark.parametrize("literal", ["NaN", "Infinity", "-Infinity"])
 def test_width_that_is_not_finite_fails(tmp_path, literal):
-    text = SIZING.read_text().replace('"Mdown":    {"type": "nfet_01v8", "w": 2.50',
+    text = HAND.read_text().replace('"Mdown":    {"type": "nfet_01v8", "w": 2.50',
                                       f'"Mdown":    {{"type": "nfet_01v8", "w": {literal}')
     assert literal in text
     with pytest.raises(sizing.SizingError, match="Mdown needs w in um as a number"):

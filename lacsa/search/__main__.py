@@ -132,8 +132,8 @@ def main(argv=None, prog="python -m lacsa.search"):
         evaluated = None if arguments.evaluate is None else known_point(arguments.evaluate, base, "--evaluate")
         folder = project.writable_folder(arguments.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        evaluator = Evaluator(base, corners, judged, folder, arguments.lut, calibration.ratio, arguments.kit,
-                              arguments.jobs)
+        evaluator = Evaluator(base, corners, judged, folder, arguments.lut, calibration.sensitivity_ratio,
+                              arguments.kit, arguments.jobs)
 
         if evaluated is not None:
             search = Search(evaluator, base, folder, 1, arguments.seed)
@@ -141,7 +141,7 @@ def main(argv=None, prog="python -m lacsa.search"):
             outcome = evaluator(0, evaluated, centre, "evaluate", every_stage=True)
             if outcome.error:
                 raise SearchError(f"{arguments.evaluate}: {outcome.error}")
-            print(summary([outcome], judged, None))
+            print(summary([outcome], judged, outcome if outcome.feasible else None))
             return 0
 
         points = known + two_stage_points(arguments, base, extracted_text, corners, judged, calibration, folder,
@@ -156,6 +156,7 @@ def main(argv=None, prog="python -m lacsa.search"):
                               f"written; see {project.shown(folder / 'trials.csv')}")
         record = {"command": command, "seed": arguments.seed, "estimate_trials": arguments.estimate_trials,
                   "ngspice_trials": len(outcomes), "offset_calibration": round(calibration.ratio, 4),
+                  "sensitivity_calibration": round(calibration.sensitivity_ratio, 4),
                   "offset_500_seed": monte_carlo.LONG_SEED, "offset_check_seed": monte_carlo.CHECK_SEED}
         write_sizing(sizing_record(base, found, judged, record), arguments.output)
         print(f"wrote {project.shown(arguments.output)}")

@@ -63,7 +63,9 @@ def main(argv=None, prog="python -m lacsa.search.benchmark"):
     parser.add_argument("--folder", default=project.default("build/search-benchmark"),
                         help="run folders, one a method and seed (default: build/search-benchmark)")
     arguments = parser.parse_args(argv)
-    arguments.enqueue = None
+
+    # Every method starts from the base sizing alone, the point that the search improves on.
+    arguments.enqueue = [arguments.sizing]
 
     results = []
     try:
@@ -76,7 +78,7 @@ def main(argv=None, prog="python -m lacsa.search.benchmark"):
                 run_folder = folder / f"{method}-{seed}"
                 run_folder.mkdir(parents=True, exist_ok=True)
                 arguments.seed = seed
-                evaluator = Evaluator(base, corners, judged, run_folder, arguments.lut, calibration.ratio,
+                evaluator = Evaluator(base, corners, judged, run_folder, arguments.lut, calibration.sensitivity_ratio,
                                       arguments.kit, arguments.jobs)
                 try:
                     if method == "two-stage":

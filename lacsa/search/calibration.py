@@ -9,17 +9,18 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import predict, project, sizing
+from .. import lut, predict, project, sizing, spice
 from ..checks import monte_carlo
 from ..equations import EstimateError
 from ..equations import latch_sa as equations
 from ..equations import offset as offsets
+from . import sensitivity
 from .margins import SearchError
 from .space import CELL
 
 FILE    = project.default("sizing/latch_sa.calibration.json")
 CORNER  = "ss_lv_cold"
-KEYS    = {"generator", "corner", "samples", "seed", "sigma_mv", "estimate_mv", "devices"}
+KEYS    = {"generator", "corner", "samples", "seed", "sigma_mv", "estimate_mv", "sensitivity_mv", "devices"}
 
 
 @dataclass(frozen=True)
@@ -27,13 +28,20 @@ class Calibration:
     corner:      str
     samples:     int
     seed:        int       # signoff's --seed of the draw
-    sigma_mv:    float     # of the samples, on the extracted layout
-    estimate_mv: float     # of the tables, on the same extraction
-    devices:     dict      # the sizing it was taken at
+    sigma_mv:       float     # of the samples, on the extracted layout
+    estimate_mv:    float     # of the tables, on the same extraction
+    sensitivity_mv: float     # of the pairs' sensitivities in ngspice, on the same extraction
+    devices:        dict      # the sizing it was taken at
 
     @property
     def ratio(self):
+        """Calibration of the tables' estimate, which the estimate stage holds."""
         return self.sigma_mv / self.estimate_mv
+
+    @property
+    def sensitivity_ratio(self):
+        """Calibration of the sensitivity figure, which the ngspice stage holds."""
+        return self.sigma_mv / self.sensitivity_mv
 
 
 def positive(path, data, key):
@@ -53,10 +61,11 @@ def load(path=FILE):
         raise SearchError(f"{path}: an offset calibration holds exactly {', '.join(sorted(KEYS))}")
     if not isinstance(data["corner"], str) or not isinstance(data["devices"], dict):
         raise SearchError(f"{path}: corner must be a name and devices an object of sizes")
-    numbers = {key: positive(path, data, key) for key in ("samples", "seed", "sigma_mv", "estimate_mv")}
+    numbers = {key: positive(path, data, key)
+               for key in ("samples", "seed", "sigma_mv", "estimate_mv", "sensitivity_mv")}
     sizing.check({"cell": CELL, "units": "um", "devices": data["devices"]}, CELL, path)
     return Calibration(data["corner"], int(numbers["samples"]), int(numbers["seed"]), float(numbers["sigma_mv"]),
-                       float(numbers["estimate_mv"]), data["devices"])
+                       float(numbers["estimate_mv"]), float(numbers["sensitivity_mv"]), data["devices"])
 
 
 def estimate_mv(netlist_text, corner, lut_folder, kit="sky130"):
@@ -67,15 +76,16 @@ def estimate_mv(netlist_text, corner, lut_folder, kit="sky130"):
     return 1e3 * found.sigma
 
 
-def write(path, sized, result, seed, estimate):
+def write(path, sized, result, seed, estimate, measured):
     data = {
-        "generator":   "make offset-calibration (python -m lacsa.search.calibration); do not edit",
-        "corner":      result.corner,
-        "samples":     result.samples,
-        "seed":        seed,
-        "sigma_mv":    round(result.sigma, 4),
-        "estimate_mv": round(estimate, 4),
-        "devices":     sized["devices"],
+        "generator":      "make offset-calibration (python -m lacsa.search.calibration); do not edit",
+        "corner":         result.corner,
+        "samples":        result.samples,
+        "seed":           seed,
+        "sigma_mv":       round(result.sigma, 4),
+        "estimate_mv":    round(estimate, 4),
+        "sensitivity_mv": round(measured, 4),
+        "devices":        sized["devices"],
     }
     Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
@@ -92,6 +102,8 @@ def main(argv=None, prog="python -m lacsa.search.calibration"):
     parser.add_argument("--sizing", default=project.default("sizing/latch_sa.json"))
     parser.add_argument("--lut", default=project.default("build/lut"))
     parser.add_argument("--output", default=FILE, help="calibration to write (default: sizing/latch_sa.calibration.json)")
+    parser.add_argument("--folder", default=project.default("build/offset-calibration"),
+                        help="run folders of the sensitivity benches (default: build/offset-calibration)")
     arguments = parser.parse_args(argv)
     try:
         sized = sizing.load(arguments.sizing, CELL)
@@ -102,12 +114,16 @@ def main(argv=None, prog="python -m lacsa.search.calibration"):
         except OSError as error:
             raise SearchError(f"{arguments.extracted}: no extracted netlist, run make extract ({error})") from None
         estimate = estimate_mv(text, CORNER, arguments.lut)
-        write(arguments.output, sized, result, arguments.seed, estimate)
-    except (SearchError, sizing.SizingError, monte_carlo.CheckError, predict.CheckError, EstimateError) as error:
+        corner = predict.pick(predict.read_corners(), [CORNER])[0]
+        measured = sensitivity.measure(text, corner, arguments.folder, arguments.lut).sigma
+        write(arguments.output, sized, result, arguments.seed, estimate, measured)
+    except (SearchError, sizing.SizingError, monte_carlo.CheckError, predict.CheckError, EstimateError,
+            spice.SimulationError, lut.LutError) as error:
         print(f"lacsa.search.calibration: {error}", file=sys.stderr)
         return 1
-    print(f"{CORNER}: {result.samples} samples {result.sigma:.3f} mV, estimate {estimate:.3f} mV, "
-          f"ratio {result.sigma / estimate:.4f}; wrote {project.shown(arguments.output)}")
+    print(f"{CORNER}: {result.samples} samples {result.sigma:.3f} mV; estimate {estimate:.3f} mV, ratio "
+          f"{result.sigma / estimate:.4f}; sensitivities {measured:.3f} mV, ratio {result.sigma / measured:.4f}; "
+          f"wrote {project.shown(arguments.output)}")
     return 0
 
 

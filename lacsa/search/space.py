@@ -122,11 +122,23 @@ class Region:
         most = min(WIDEST, math.floor(width * self.step / grid + 1e-9) * grid)
         return round(least, 3), round(max(least, most), 3)
 
+    def lengths(self, group):
+        """The centre's length of a group and its neighbours in LENGTHS.
+
+        A free choice of all six lengths would let a trial jump from the
+        centre's 0.2 um to 0.5 um, far outside the region that its widths keep.
+        """
+        length = self.centre[group][1]
+        if length not in LENGTHS:
+            return (length,)
+        index = LENGTHS.index(length)
+        return LENGTHS[max(0, index - 1):index + 2]
+
     def holds(self, groups):
-        """True when every width of groups lies in the region."""
-        for group, (width, _) in groups.items():
+        """True when every width and length of groups lies in the region."""
+        for group, (width, length) in groups.items():
             least, most = self.bounds(group)
-            if not least - 1e-9 <= width <= most + 1e-9:
+            if not least - 1e-9 <= width <= most + 1e-9 or length not in self.lengths(group):
                 return False
         return True
 
@@ -157,7 +169,7 @@ def suggest(trial, region=None):
             width = on_grid(trial.suggest_float(f"w_{group}", least, most, log=True), group, least, most)
         else:
             width = least
-        length = trial.suggest_categorical(f"l_{group}", LENGTHS)
+        length = trial.suggest_categorical(f"l_{group}", region.lengths(group) if region else LENGTHS)
         groups[group] = (width, length)
     return groups
 

@@ -16,6 +16,17 @@ from .trials import Outcome
 
 SAMPLERS = ("tpe", "random")
 
+# Each study of a run draws from a seed of its own. A run has fewer centres
+# than this, so the studies of two runs of neighbouring seeds never share one.
+SEED_STRIDE = 1000
+
+
+def study_seed(seed, centres):
+    """Sampler seed of a run's study that starts with centres drawn."""
+    if not 0 <= centres < SEED_STRIDE:
+        raise SearchError(f"{centres} centres: a run has at most {SEED_STRIDE - 1}")
+    return seed * SEED_STRIDE + centres
+
 
 def better(outcome, than):
     """True when outcome ranks before than: feasible before not, then by score; a failed trial never."""
@@ -32,7 +43,7 @@ def distributions(region):
         least, most = region.bounds(group) if region else (least_width(group), WIDEST)
         if most > least:
             found[f"w_{group}"] = optuna.distributions.FloatDistribution(least, most, log=True)
-        found[f"l_{group}"] = optuna.distributions.CategoricalDistribution(LENGTHS)
+        found[f"l_{group}"] = optuna.distributions.CategoricalDistribution(region.lengths(group) if region else LENGTHS)
     return found
 
 
@@ -103,7 +114,7 @@ class Search:
 
     def study(self):
         region = Region(self.best.groups) if self.region and self.best else None
-        return region, make_study(self.sampler, self.seed + len(self.centres), region, self.outcomes)
+        return region, make_study(self.sampler, study_seed(self.seed, len(self.centres)), region, self.outcomes)
 
     def __call__(self, known=()):
         import optuna

@@ -8,12 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import circuit, predict, project, spice, topology
+from .. import circuit, project, spice, topology
 from ..aging import bench as aged_bench
 from ..aging.model import AgingError
 from ..equations import EstimateError
-from ..equations import latch_sa as equations
-from ..equations import offset as offsets
+from . import sensitivity
 from .allowance import CELL
 from .margins import SearchError, least_slack
 from .space import area_of, groups_of, with_groups
@@ -92,17 +91,16 @@ class Evaluator:
         self.folder, self.lut_folder, self.kit = Path(folder), lut_folder, kit
         self.calibration = calibration
         self.pool = ThreadPoolExecutor(max_workers=jobs or spice.workers())
-        self.stimulus = equations.Stimulus.read()
-        self.tables = {}
 
     def close(self):
         self.pool.shutdown()
 
     def offset(self, netlist_path, corner):
-        conditions = predict.conditions_of(self.corners[corner])
-        tables = self.tables.setdefault(corner, equations.Tables(conditions, self.lut_folder, self.kit, between=True))
-        latch = equations.Latch.read(Path(netlist_path).read_text())
-        return {"offset_mv": 1e3 * offsets.estimate(latch, conditions, self.stimulus, tables).sigma * self.calibration}
+        """The calibrated offset sigma from the pairs' sensitivities in ngspice and the tables' sigmas."""
+        netlist_path = Path(netlist_path)
+        found = sensitivity.measure(netlist_path.read_text(), self.corners[corner],
+                                    netlist_path.parent / f"offset_{corner}", self.lut_folder, self.kit)
+        return {"offset_mv": found.sigma * self.calibration}
 
     def deck(self, bench, netlist_path, corner, folder):
         entry = self.corners[corner]

@@ -4,9 +4,9 @@ lacsa sizes, lays out and signs off latch_sa, a drain-input latch-type SRAM sens
 
 ## What exists today
 
-latch_sa has a schematic, a layout that is clean in DRC and LVS, and ngspice benches that signoff runs on the extracted netlist at the 21 corners of the specification. lacsa holds a delay, offset, energy and leakage estimate built on swept device tables, the BTI aging model with its workloads and aged bench, a prediction check that holds the estimate to ngspice, and a seeded sizing search. The search has not yet found a sizing that holds every row with its 15 % margin, so sizing/latch_sa.json is still the hand sizing.
+latch_sa has a schematic, a layout that is clean in DRC and LVS, and ngspice benches that signoff runs on the extracted netlist at the 21 corners of the specification. lacsa holds a delay, offset, energy and leakage estimate built on swept device tables, the BTI aging model with its workloads and aged bench, a prediction check that holds the estimate to ngspice, and a two-stage sizing search (a TPE study of the estimate, then ngspice trials in trust regions, each row held with a margin of its own). sizing/latch_sa.json is the search's result, which passed the 500-sample offset check at every corner before it was committed. The hand sizing that preceded it is kept in sizing/latch_sa.hand.json.
 
-The last signoff run (the clean-clone CI run of commit 7130008) ended SIGNOFF OPEN. Every row of the specification was met except restoration (0.743 VDD at sf_hv_hot against its limit, out of reach with the present floorplan in three recorded attempts). signoff/pending lists that row, the two fault entries that can't catch their fault on this sizing, the own checks that miss (the pre-commit offset check, predict-space, the offset of a static source and the wiring corners), and every part that is not built yet (the kickback and energy characterisation, the views, the study, the other two latch forms and the column). The datasheet in doc/datasheet.rst gives the block's ports, timing and every figure with the run that made it. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+On the searched sizing every row of the specification is met after extraction at every corner, with 267.9 ps and 140.4 fJ at worst, and the project's restoration row is not (0.718 VDD at sf_hv_hot, out of reach with the present floorplan in three recorded attempts). signoff/pending lists that row, the two fault entries that can't catch their fault on this sizing, the own checks that miss (the 30-sample offset check, predict-space, the offset of a static source, the wiring corners, the estimate stage and the spread of the tables' mismatch), the search benchmark that has not run whole, and every part that is not built yet (the kickback and energy characterisation, the views, the study, the other two latch forms and the column). The datasheet in doc/datasheet.rst gives the block's ports, timing and every figure with the run that made it. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 ## Commands
 
