@@ -12,9 +12,9 @@ from ..checks import monte_carlo
 from ..equations import EstimateError
 from . import calibration as calibrations
 from . import estimate as stage_one
-from .allowance import CELL, resized
+from .allowance import CELL
 from .margins import SearchError, rows
-from .space import groups_of, known_point
+from .space import known_point
 from .study import Search, chosen, progress, sizing_record, summary, write_estimated, write_sizing, write_trials
 from .trials import Evaluator
 
@@ -23,6 +23,10 @@ ESTIMATE_TRIALS = 3000
 CARRIED         = 4       # best sizings of the estimate stage that go on to ngspice
 REPORTED        = 200     # estimate trials between progress lines
 SIZING          = project.default("sizing/latch_sa.json")
+
+# What ends a search, or the benchmark, in one line
+FAILURES = (SearchError, lut.LutError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError,
+            circuit.NetlistError, topology.RoleError, spice.SimulationError, project.OptionError, OSError)
 HAND            = project.default("sizing/latch_sa.hand.json")
 
 
@@ -164,8 +168,7 @@ def main(argv=None, prog="python -m lacsa.search"):
         print(f"{prog}: {error.reason}; the search reads every length and width of make lut, so build "
               f"them with: {error.command()} --full", file=sys.stderr)
         return 1
-    except (SearchError, lut.LutError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError,
-            circuit.NetlistError, topology.RoleError, spice.SimulationError, project.OptionError, OSError) as error:
+    except FAILURES as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1
     finally:

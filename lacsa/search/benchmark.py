@@ -9,10 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import circuit, layout, lut, predict, project, sizing, spice, topology
-from ..equations import EstimateError
-from .__main__ import add_arguments, known_points, prepared, two_stage_points
-from .margins import SearchError
+from .. import lut, project
+from .__main__ import FAILURES, add_arguments, known_points, prepared, two_stage_points
 from .study import Search, closest, first_feasible, progress, write_trials
 from .trials import Evaluator
 
@@ -97,8 +95,7 @@ def main(argv=None, prog="python -m lacsa.search.benchmark"):
     except lut.MissingTable as error:
         print(f"{prog}: {error.reason}; build the tables with: {error.command()} --full", file=sys.stderr)
         return 1
-    except (SearchError, lut.LutError, sizing.SizingError, layout.LayoutError, predict.CheckError, EstimateError,
-            circuit.NetlistError, topology.RoleError, spice.SimulationError, project.OptionError, OSError) as error:
+    except FAILURES as error:
         print(f"{prog}: {error}", file=sys.stderr)
         return 1
     finally:

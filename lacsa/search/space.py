@@ -44,13 +44,6 @@ def snapped(value, step=GRID):
     return round(round(value / step) * step, 3)
 
 
-def span(group, axis):
-    """(least, most, step) of a group's width ("w") or length ("l")."""
-    if axis == "l":
-        return LENGTHS[0], LENGTHS[-1], None
-    return least_width(group), WIDEST, grid_of(group)
-
-
 # ----------------------------------------------------------------------------
 # Sizings of groups
 # ----------------------------------------------------------------------------
@@ -181,9 +174,3 @@ def parameters(groups):
         found[f"w_{group}"] = width
         found[f"l_{group}"] = length
     return found
-
-
-def in_space(groups):
-    """True when every length is one of LENGTHS and every width in range, as Optuna can be told of it."""
-    return all(length in LENGTHS and least_width(group) - 1e-9 <= width <= WIDEST + 1e-9
-               for group, (width, length) in groups.items())

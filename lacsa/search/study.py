@@ -12,7 +12,6 @@ from .. import sizing
 from . import allowance
 from .margins import SearchError
 from .space import GROUPS, LENGTHS, WIDEST, Region, groups_of, least_width, parameters, same, suggest, with_groups
-from .trials import Outcome
 
 SAMPLERS = ("tpe", "random")
 

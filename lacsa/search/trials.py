@@ -46,11 +46,9 @@ class Outcome:
     @property
     def least(self):
         """(row, slack) of least slack over the held rows run; (None, -inf) for a failed trial."""
-        if self.error:
+        if self.error or not self.slacks:
             return None, -math.inf
-        if not self.slacks:
-            return None, -math.inf
-        name = min(self.slacks, key=lambda key: (self.slacks[key], list(self.slacks).index(key)))
+        name = min(self.slacks, key=self.slacks.get)
         return name, self.slacks[name]
 
     @property
