@@ -40,7 +40,7 @@ The block has the ports below.
      - ground
      - Substrate and guard ring
 
-OUT and OUTB are both low while SAE is low. They are complementary only while SAE is high after sensing, and both return low when SAE falls, so a decision must be captured before SAE falls.
+OUT and OUTB are both low before each read and complementary while SAE is high after sensing. When SAE falls, the winning output stays high until its latch node has been recharged from its bitline, well after the SAE edge, so a decision must be captured before SAE falls, and both outputs are low again only during the precharge that follows.
 
 3 Operation and timing
 ======================
@@ -178,7 +178,7 @@ The figures below were measured for the searched sizing of section 4 by ``make s
      - 16.7 nA
      - ff_hv_hot
    * - 6
-     - Aged delay increase at 1.62 V, worse workload and data polarity
+     - Aged delay increase at 1.62 V, worse of the section 8.2 workloads and data polarity
      - <= 25 %
      - 5.72 %
      - sf_lv_cold
@@ -841,7 +841,7 @@ The workloads below are run on the block with the bitlines, precharge devices, e
      - 90.0 %
      - 1 and 0 in turn, each decision held while SAE is high
 
-The activity factors are taken over one period of the data (two cycles for alternating data), after one read that brings BOT and TOP to their cycling levels. The transient step is at most 10 ps. A fifth run shifts every PMOS by the model's 30 mV and every NMOS by 15 mV, which bounds the workloads.
+The activity factors are taken over one period of the data (two cycles for alternating data), after one read that brings BOT and TOP to their cycling levels. The transient step is at most 10 ps. A fifth run shifts every PMOS by the model's 30 mV and every NMOS by 15 mV, which bounds the four workloads of the table. It does not bound a workload that holds the same data with SAE high for most of the cycle, which ages one side of the latch only and slows that data's read more than the full-stress run.
 
 8.3 Aged delay
 --------------

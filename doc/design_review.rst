@@ -108,9 +108,9 @@ The cases below were each run in the shortest simulation that shows them, on the
      - Held. With 0.5 ns of precharge after SAE falls the second read decided wrong at ss, sf, fs and tt. With 1.5 ns the bitline residual was at most 1.53 mV (sf_lv_cold) and with 2.0 ns at most 0.06 mV.
      - The minimum precharge time after SAE falls is 2.0 ns, with the bench's precharge device. Own rows history and history_decisions run two reads of opposite data at that time at every corner.
    * - C4
-     - Outputs both return low after SAE falls, so a model that holds the last decision is wrong.
+     - The winning output stays high after SAE falls until its latch node is recharged, so a model that holds the last decision or drops both outputs with SAE is wrong.
      - Not built yet.
-     - The rule (outputs complementary only while SAE is high after sensing, both low after SAE falls, a whole cycle checked against ngspice) is in pending row lacsa:views.
+     - Pending row lacsa:views.
 
 4 Cases found after extraction
 ==============================
